@@ -1,0 +1,61 @@
+* viomonitor static conversion at code centres
+* ----------------------------------------------------------------------------
+* static.sp    whole converter, 16 DC levels at code centres
+* ----------------------------------------------------------------------------
+.include $ROOT/spice/viomonitor_slice.sp
+.include $ROOT/spice/viomonitor_slice_matched.sp
+.include $ROOT/spice/viomonitor_adc.sp
+.include $ROOT/benches/sequencer_cosim.inc
+
+.param vdd=1.8 vddd=1.8 cpd=2p
+
+* ----------------------------------------------------------------------------
+* supplies, clock and power-down
+* ----------------------------------------------------------------------------
+Vdda   vdda  0  {vdd}
+Vddd   vddd  0  {vddd}
+Vclk   clks  0  pulse(0 {vddd} 31.25n 0.2n 0.2n 31.05n 62.5n)
+Rclk   clks  clk  50
+Vpd    pds   0  pwl(0 {vddd} 1u {vddd} 1.0002u 0)
+Rpwd   pds   pd   50
+
+* ----------------------------------------------------------------------------
+* reference and photodiode
+* ----------------------------------------------------------------------------
+* PD releases at the clock edge of 1.09375 us, so sample n is taken at
+* 4.09375 us + n us. Levels step half a period after every third sample.
+Iref   vdda  iref 10u
+Rref   vdda  iref 10meg
+Cref   iref  0    1p
+
+Ipd    isense 0 pwl(
++ 0         0.3516u  6.59375u  0.3516u  6.60375u  0.9766u
++ 9.59375u  0.9766u  9.60375u  1.6016u  12.59375u 1.6016u  12.60375u 2.2266u
++ 15.59375u 2.2266u  15.60375u 2.8516u  18.59375u 2.8516u  18.60375u 3.4766u
++ 21.59375u 3.4766u  21.60375u 4.1016u  24.59375u 4.1016u  24.60375u 4.7266u
++ 27.59375u 4.7266u  27.60375u 5.3516u  30.59375u 5.3516u  30.60375u 5.9766u
++ 33.59375u 5.9766u  33.60375u 6.6016u  36.59375u 6.6016u  36.60375u 7.2266u
++ 39.59375u 7.2266u  39.60375u 7.8516u  42.59375u 7.8516u  42.60375u 8.4766u
++ 45.59375u 8.4766u  45.60375u 9.1016u  48.59375u 9.1016u  48.60375u 9.7266u)
+Vsense iin   isense 0
+Cpd    iin   0    {cpd}
+Rdark  iin   0    1g
+
+* ----------------------------------------------------------------------------
+* converter and sequencer
+* ----------------------------------------------------------------------------
+XADC   iin iref pd_analog boost track_in transfer_odd transfer_even compare_odd compare_even
++      d1 d2 d3 d4 d5 d6 d7 vdda 0 viomonitor_adc
+XSEQ   clk pd d1 d2 d3 d4 d5 d6 d7 pd_analog boost reset_odd compare_odd transfer_odd
++      reset_even compare_even transfer_even track_in
++      code0 code1 code2 code3 code4 code5 code6 valid vddd 0 viomonitor_sequencer_cosim
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
+tran 2n 54.6u
+wrdata codes.txt v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
+.endc
+.end

@@ -1,0 +1,26 @@
+* ----------------------------------------------------------------------------
+* viomonitor_sample_hold.sp    cascoded switched-current memory
+* ----------------------------------------------------------------------------
+.subckt viomonitor_sample_hold in g smp smpb drn vcn vdda vss wu=4 lu=4
+
+* memory, two mirror units
+* The held gate g also drives the stage's four output units.
+* W/L of 1 gives 0.2 to 0.35 V of overdrive over 5 to 15 uA a unit.
+XM1    m     g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
+XM2    m     g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
+
+* cascode
+* Half the output cascode's width at half its current, so both unit drains sit alike
+XMC    dn    vcn  m    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate switch and half-size dummy
+XSG    dn    smp  g    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSD    g     smpb g    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* drain changeover
+* While holding, the cascode drain is tied to VDDA so the memory stays saturated
+* and its gate charge does not move.
+XSI    in    drn  dn   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH    dn    drn  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends viomonitor_sample_hold

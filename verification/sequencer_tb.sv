@@ -1,0 +1,284 @@
+// sequencer_tb: self-checking Icarus bench for viomonitor_sequencer.
+//
+//   iverilog -g2012 -o build/sequencer_tb.vvp rtl/sequencer.sv verification/sequencer_tb.sv
+//   vvp -n build/sequencer_tb.vvp
+//
+// Three lanes share clk and pd, each with its own sequencer (different
+// SETTLE_TICKS and BOOST_TICKS) and its own ideal analog pipeline:
+//
+// * Reference timing, counted by the bench from the pd falling edge and not
+//   read from the sequencer: r is the number of rising edges since the
+//   release edge (the second edge after pd fell; r = 0 there). During tick r
+//   the tick number is (r - W) mod 16, so the first sampling instant (end of
+//   a tick 15) falls W ticks after release.
+// * A sample is taken at each edge r_s that starts tick 0, with the input
+//   code x taken from a ramp and then a 16-bit LFSR. Slice k latches its
+//   decision for that sample at the end of its compare tick, the edge
+//   r_s + 8k - 6, and holds it until that edge 16 ticks later. The latch
+//   output is X for a short regeneration time after each latching edge, and
+//   X for any sample taken before release. D_k = b_k for odd k and ~b_k for
+//   even k, with b_1 the MSB of x.
+// * Each tick the bench compares every output with the reference: pd_analog,
+//   boost, the six phases and track_in, exactly one phase high while running,
+//   valid high only 53 ticks after a settled sampling instant and for one
+//   tick, and code equal to that sample's input from then on.
+//
+// Scenario: release, 300 checked conversions on the W = 48 lane; pd
+// asserted mid-tick and released again; a pd glitch shorter than a tick; a
+// further run. The last two lines are "checks = N" and "failures = N".
+
+`timescale 1ns / 1ps
+
+module sequencer_lane #(
+    parameter int W    = 48,
+    parameter int B    = 16,
+    parameter int SEED = 16'hACE1
+) (
+    input logic clk,
+    input logic pd
+);
+
+  localparam int       TICKS_PER_CODE = 16;
+  localparam int       LATENCY        = 53;     // sampling instant to valid
+  localparam realtime  T_HOLD         = 0.5;    // latch clock-to-output, ns
+  localparam realtime  T_REGEN        = 10.0;   // latch regeneration, ns (X)
+  localparam int       DEPTH          = 1024;   // remembered samples
+
+  logic [6:0] decision;
+  logic       pd_analog, boost;
+  logic       reset_odd, compare_odd, transfer_odd;
+  logic       reset_even, compare_even, transfer_even, track_in;
+  logic [6:0] code;
+  logic       valid;
+
+  viomonitor_sequencer #(
+      .SETTLE_TICKS(W),
+      .BOOST_TICKS (B)
+  ) dut (
+      .clk          (clk),
+      .pd           (pd),
+      .decision     (decision),
+      .pd_analog    (pd_analog),
+      .boost        (boost),
+      .reset_odd    (reset_odd),
+      .compare_odd  (compare_odd),
+      .transfer_odd (transfer_odd),
+      .reset_even   (reset_even),
+      .compare_even (compare_even),
+      .transfer_even(transfer_even),
+      .track_in     (track_in),
+      .code         (code),
+      .valid        (valid)
+  );
+
+  int checks   = 0;
+  int failures = 0;
+  int codes    = 0;   // valid codes compared with their input
+
+  // ---------------------------------------------------------------------------
+  // Reference time base
+  // ---------------------------------------------------------------------------
+  int edges = 0;  // rising edges since pd fell (0 while pd is high)
+
+  always @(posedge clk or posedge pd) begin
+    if (pd) edges <= 0;
+    else    edges <= edges + 1;
+  end
+
+  function automatic int tick_of(input int r);
+    return ((r - W) % TICKS_PER_CODE + TICKS_PER_CODE) % TICKS_PER_CODE;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Input codes and the ideal analog pipeline
+  // ---------------------------------------------------------------------------
+  logic [15:0] lfsr = 16'(SEED);
+  int          inputs = 0;            // codes handed out so far
+  logic [6:0]  sample_code [DEPTH];   // by sample number since release
+  logic        sample_taken[DEPTH];
+
+  function automatic logic [6:0] next_input();
+    logic [6:0] x;
+    if (inputs < 128) begin
+      x = 7'(inputs);                          // ramp
+    end else begin
+      lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+      x = lfsr[6:0];
+    end
+    inputs++;
+    return x;
+  endfunction
+
+  // Sample number of a sampling edge r_s (r_s >= 0, tick 0 starts there).
+  function automatic int sample_of(input int r_s);
+    return (r_s - (W % TICKS_PER_CODE)) / TICKS_PER_CODE;
+  endfunction
+
+  // D_k of a code: b_k for odd k, ~b_k for even k (k = 1..7).
+  function automatic logic d_of(input logic [6:0] x, input int k);
+    logic b;
+    b = x[7-k];
+    return (k % 2 == 1) ? b : ~b;
+  endfunction
+
+  initial decision = 'x;
+
+  always @(posedge clk) begin : latches
+    int         r, r_s, k;
+    logic [6:0] next_d;
+    logic [6:0] latching;
+
+    #(T_HOLD);  // the latch output moves after the edge, never at it
+    r = edges - 2;
+    next_d   = decision;
+    latching = '0;
+    if (pd || r < 0) begin
+      next_d = 'x;
+      for (int i = 0; i < DEPTH; i++) sample_taken[i] = 1'b0;
+    end else begin
+      if (tick_of(r) == 0) begin
+        sample_code[sample_of(r) % DEPTH]  = next_input();
+        sample_taken[sample_of(r) % DEPTH] = 1'b1;
+      end
+      for (k = 1; k <= 7; k++) begin
+        r_s = r - (8 * k - 6);
+        if (tick_of(r_s) == 0) begin
+          latching[k-1] = 1'b1;
+          if (r_s >= 0 && sample_taken[sample_of(r_s) % DEPTH])
+            next_d[k-1] = d_of(sample_code[sample_of(r_s) % DEPTH], k);
+          else
+            next_d[k-1] = 1'bx;  // sample taken before release
+        end
+      end
+    end
+    for (k = 0; k < 7; k++) if (latching[k]) decision[k] = 1'bx;
+    if (pd || r < 0) decision = 'x;
+    #(T_REGEN);
+    decision = next_d;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Checks, in the middle of every tick
+  // ---------------------------------------------------------------------------
+  logic [6:0] exp_code = '0;
+  logic       prev_valid = 1'b0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 20)
+        $display("FAIL W=%0d t=%0t r=%0d: %s", W, $realtime, edges - 2, what);
+    end
+  endtask
+
+  always @(negedge clk) begin : compare_outputs
+    int         r, t;
+    bit         running;
+    logic [5:0] exp_phase, phase;
+    logic       exp_valid, exp_boost;
+
+    r       = edges - 2;
+    running = !pd && r >= 0;
+    t       = running ? tick_of(r) : 0;
+
+    exp_phase = '0;
+    if (running) begin
+      exp_phase[5] = (t == 0);                 // reset_odd
+      exp_phase[4] = (t == 1);                 // compare_odd
+      exp_phase[3] = (t >= 2 && t <= 7);       // transfer_odd
+      exp_phase[2] = (t == 8);                 // reset_even
+      exp_phase[1] = (t == 9);                 // compare_even
+      exp_phase[0] = (t >= 10);                // transfer_even
+    end
+    exp_boost = running && (r < B);
+    exp_valid = running && (t == 5) && (r >= W + LATENCY);
+    if (!running) exp_code = '0;
+
+    phase = {reset_odd, compare_odd, transfer_odd, reset_even, compare_even, transfer_even};
+
+    check(pd_analog === !running, $sformatf("pd_analog %b", pd_analog));
+    check(boost === exp_boost, $sformatf("boost %b expected %b", boost, exp_boost));
+    check(phase === exp_phase, $sformatf("phases %b expected %b (tick %0d)", phase, exp_phase, t));
+    check(track_in === exp_phase[0], $sformatf("track_in %b", track_in));
+    // Phases never overlap: exactly one while running, none in power-down.
+    check(running ? (phase != 0 && (phase & (phase - 6'd1)) == 0) : (phase === 6'd0),
+          $sformatf("phase overlap %b", phase));
+    check(!(compare_odd && transfer_odd) && !(compare_even && transfer_even),
+          "compare and transfer of one slice both high");
+
+    check(valid === exp_valid, $sformatf("valid %b expected %b (tick %0d)", valid, exp_valid, t));
+    if (valid === 1'b1) check(prev_valid === 1'b0, "valid high for more than one tick");
+    prev_valid = valid;
+
+    if (exp_valid) begin
+      exp_code = sample_code[sample_of(r - LATENCY) % DEPTH];
+      codes++;
+    end
+    check(code === exp_code, $sformatf("code %0d expected %0d%s", code, exp_code,
+                                       exp_valid ? " (new code)" : " (held code)"));
+  end
+
+endmodule
+
+
+module sequencer_tb;
+
+  localparam realtime T_CLK = 62.5;  // 16 MHz
+
+  logic clk = 1'b0;
+  logic pd  = 1'b1;
+
+  always #(T_CLK / 2) clk = ~clk;
+
+  sequencer_lane #(.W(48),  .B(16), .SEED(16'hACE1)) lane48  (.clk(clk), .pd(pd));
+  sequencer_lane #(.W(20),  .B(5),  .SEED(16'h1D0F)) lane20  (.clk(clk), .pd(pd));
+  sequencer_lane #(.W(100), .B(0),  .SEED(16'hBEEF)) lane100 (.clk(clk), .pd(pd));
+
+  // Wait for n rising edges, then move to the middle of a tick plus an offset.
+  task automatic ticks(input int n, input realtime offset);
+    repeat (n) @(posedge clk);
+    #(offset);
+  endtask
+
+  initial begin : scenario
+    int c;
+    // Release between edges, run until 300 codes were checked on lane48.
+    ticks(15, 17.3);
+    pd = 1'b0;
+    wait (lane48.codes >= 300);
+
+    // Power down in the middle of a tick, stay down, release again.
+    ticks(7, 23.0);
+    pd = 1'b1;
+    ticks(10, 40.0);
+    pd = 1'b0;
+    c = lane48.codes;
+    wait (lane48.codes >= c + 40);
+
+    // A glitch of pd shorter than a tick restarts the whole count.
+    ticks(3, 5.0);
+    pd = 1'b1;
+    #(7.0);
+    pd = 1'b0;
+    c = lane48.codes;
+    wait (lane48.codes >= c + 20);
+    ticks(20, 1.0);
+
+    $display("codes checked: W=48 %0d, W=20 %0d, W=100 %0d",
+             lane48.codes, lane20.codes, lane100.codes);
+    $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks);
+    $display("failures = %0d", lane48.failures + lane20.failures + lane100.failures);
+    $finish(0);
+  end
+
+  // Watchdog.
+  initial begin
+    #(2_000_000.0);
+    $display("FAIL: time-out");
+    $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks);
+    $display("failures = %0d", lane48.failures + lane20.failures + lane100.failures + 1);
+    $finish(0);
+  end
+
+endmodule
