@@ -33,13 +33,13 @@ Rdark  iin   0    1g
 * ----------------------------------------------------------------------------
 * bias, input and phase drivers
 * ----------------------------------------------------------------------------
-XDPD   pd_analog     pdn  pdb  pds1 pdsb  vdda 0 viomonitor_phase_driver
-XDBO   boost         bst  bstb bsts bstsb vdda 0 viomonitor_phase_driver
-XDTR   track_in      trk  trkb trks trksb vdda 0 viomonitor_phase_driver
-XDTO   transfer_odd  to   tob  tos  tosb  vdda 0 viomonitor_phase_driver
-XDTE   transfer_even te   teb  tes  tesb  vdda 0 viomonitor_phase_driver
-XDCO   compare_odd   co   cob  cos  cosb  vdda 0 viomonitor_phase_driver
-XDCE   compare_even  ce   ceb  ces  cesb  vdda 0 viomonitor_phase_driver
+XDPD   pd_analog     pdn  pdb  pds1 pdsb  pdl   vdda 0 viomonitor_phase_driver
+XDBO   boost         bst  bstb bsts bstsb bstl  vdda 0 viomonitor_phase_driver
+XDTR   track_in      trk  trkb trks trksb trkl  vdda 0 viomonitor_phase_driver
+XDTO   transfer_odd  to   tob  tos  tosb  tol   vdda 0 viomonitor_phase_driver
+XDTE   transfer_even te   teb  tes  tesb  tel   vdda 0 viomonitor_phase_driver
+XDCO   compare_odd   co   cob  cos  cosb  col   vdda 0 viomonitor_phase_driver
+XDCE   compare_even  ce   ceb  ces  cesb  cel   vdda 0 viomonitor_phase_driver
 XBIAS  iref vbp vcp vcn pdn pdb bst vdda 0 viomonitor_bias
 XCONV  iin  l0  trks trksb pdn pdb vbp vcp iref vcn vdda 0 viomonitor_conveyor
 
@@ -48,9 +48,9 @@ XCONV  iin  l0  trks trksb pdn pdb vbp vcp iref vcn vdda 0 viomonitor_conveyor
 * ----------------------------------------------------------------------------
 * Slice 2 never transfers here, so its node stays clamped and it needs no load.
 Vin    l0    l0s  0
-XS1    l0s r1 d1 db1 trk trkb trks co cob cos cosb tos tosb vbp vcp vcn vdda 0 viomonitor_slice
+XS1    l0s r1 d1 db1 trk trkb trks co cob cos col tos tosb vbp vcp vcn vdda 0 viomonitor_slice
 Vres   r1    r1s  0
-XS2    r1s r2 d2 db2 to tob tos ce ceb ces cesb 0 vdda vbp vcp vcn vdda 0 viomonitor_slice_matched
+XS2    r1s r2 d2 db2 to tob tos ce ceb ces cel 0 vdda vbp vcp vcn vdda 0 viomonitor_slice_matched
 Cwl0   l0    0    30f
 Cwr1   r1s   0    30f
 
@@ -61,7 +61,7 @@ XSEQ   clk pd d1 d2 0 0 0 0 0 pd_analog boost reset_odd compare_odd transfer_odd
 .control
 set num_threads=1
 save i(vin) i(vres) v(d1)
-tran 0.1n 5.7u
+tran 0.5n 5.7u
 meas tran in_a  avg i(vin)  from=4.03375u to=4.08875u
 meas tran in_b  avg i(vin)  from=5.03375u to=5.08875u
 meas tran res_a avg i(vres) from=4.53375u to=4.58875u

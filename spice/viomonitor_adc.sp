@@ -7,13 +7,13 @@
 * ----------------------------------------------------------------------------
 * phase drivers
 * ----------------------------------------------------------------------------
-XDPD   pd_analog     pd   pdb  pds  pdsb  vdda vss viomonitor_phase_driver
-XDBO   boost         bst  bstb bsts bstsb vdda vss viomonitor_phase_driver
-XDTR   track_in      trk  trkb trks trksb vdda vss viomonitor_phase_driver
-XDTO   transfer_odd  to   tob  tos  tosb  vdda vss viomonitor_phase_driver
-XDTE   transfer_even te   teb  tes  tesb  vdda vss viomonitor_phase_driver
-XDCO   compare_odd   co   cob  cos  cosb  vdda vss viomonitor_phase_driver
-XDCE   compare_even  ce   ceb  ces  cesb  vdda vss viomonitor_phase_driver
+XDPD   pd_analog     pd   pdb  pds  pdsb  pdl   vdda vss viomonitor_phase_driver
+XDBO   boost         bst  bstb bsts bstsb bstl  vdda vss viomonitor_phase_driver
+XDTR   track_in      trk  trkb trks trksb trkl  vdda vss viomonitor_phase_driver
+XDTO   transfer_odd  to   tob  tos  tosb  tol   vdda vss viomonitor_phase_driver
+XDTE   transfer_even te   teb  tes  tesb  tel   vdda vss viomonitor_phase_driver
+XDCO   compare_odd   co   cob  cos  cosb  col   vdda vss viomonitor_phase_driver
+XDCE   compare_even  ce   ceb  ces  cesb  cel   vdda vss viomonitor_phase_driver
 
 * ----------------------------------------------------------------------------
 * bias and input
@@ -26,13 +26,13 @@ XCONV  iin  l0  trks trksb pd pdb vbp vcp iref vcn vdda vss viomonitor_conveyor
 * ----------------------------------------------------------------------------
 * S/H k+1 samples during slice k's transfer, so its phases come from the other parity.
 * Slice 7 hands on nothing, so its transfer is held off and its node stays clamped.
-XS1    l0 r1 d1 db1 trk  trkb trks co cob cos cosb tos  tosb vbp vcp vcn vdda vss viomonitor_slice
-XS2    r1 r2 d2 db2 to   tob  tos  ce ceb ces cesb tes  tesb vbp vcp vcn vdda vss viomonitor_slice_matched
-XS3    r2 r3 d3 db3 te   teb  tes  co cob cos cosb tos  tosb vbp vcp vcn vdda vss viomonitor_slice_matched
-XS4    r3 r4 d4 db4 to   tob  tos  ce ceb ces cesb tes  tesb vbp vcp vcn vdda vss viomonitor_slice
-XS5    r4 r5 d5 db5 te   teb  tes  co cob cos cosb tos  tosb vbp vcp vcn vdda vss viomonitor_slice
-XS6    r5 r6 d6 db6 to   tob  tos  ce ceb ces cesb tes  tesb vbp vcp vcn vdda vss viomonitor_slice
-XS7    r6 r7 d7 db7 te   teb  tes  co cob cos cosb vss  vdda vbp vcp vcn vdda vss viomonitor_slice
+XS1    l0 r1 d1 db1 trk  trkb trks co cob cos col tos  tosb vbp vcp vcn vdda vss viomonitor_slice
+XS2    r1 r2 d2 db2 to   tob  tos  ce ceb ces cel tes  tesb vbp vcp vcn vdda vss viomonitor_slice_matched
+XS3    r2 r3 d3 db3 te   teb  tes  co cob cos col tos  tosb vbp vcp vcn vdda vss viomonitor_slice_matched
+XS4    r3 r4 d4 db4 to   tob  tos  ce ceb ces cel tes  tesb vbp vcp vcn vdda vss viomonitor_slice
+XS5    r4 r5 d5 db5 te   teb  tes  co cob cos col tos  tosb vbp vcp vcn vdda vss viomonitor_slice
+XS6    r5 r6 d6 db6 to   tob  tos  ce ceb ces cel tes  tesb vbp vcp vcn vdda vss viomonitor_slice
+XS7    r6 r7 d7 db7 te   teb  tes  co cob cos col vss  vdda vbp vcp vcn vdda vss viomonitor_slice
 
 * ----------------------------------------------------------------------------
 * estimated wire loads
@@ -56,9 +56,9 @@ Cwte   te   vss  40f
 Cwtes  tes  vss  100f
 Cwco   co   vss  60f
 Cwcos  cos  vss  60f
-Cwcosb cosb vss  60f
+Cwcol  col  vss  60f
 Cwce   ce   vss  60f
 Cwces  ces  vss  60f
-Cwcesb cesb vss  60f
+Cwcel  cel  vss  60f
 
 .ends viomonitor_adc

@@ -19,12 +19,20 @@ XPP2   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.3
 XPPC   vbp   vcp  pp   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fast-start leg
-* Four more sinks on vbp while boost is high pull the line off the rail three times faster
+* While boost is high, four more sinks and four more diode units join the vbp
+* diode at its own current density, so the line slews three times faster
+* towards the same voltage.
 XNB1   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XNB2   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XNB3   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XNB4   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XSB    vbp   boost nboost vss sky130_fd_pr__nfet_01v8   w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB1   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB2   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB3   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB4   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPBC   cboost vcp pboost vdda sky130_fd_pr__pfet_01v8   w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSBP   vbp   boost cboost vss sky130_fd_pr__nfet_01v8   w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcp line
 * A unit in series with a cascode replica at four times the copies' current density,

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * viomonitor_phase_driver.sp    phase buffer with delayed trailing edge
 * ----------------------------------------------------------------------------
-.subckt viomonitor_phase_driver in fast fastb slow slowb vdda vss
+.subckt viomonitor_phase_driver in fast fastb slow slowb lateb vdda vss
 
 * input buffer from VDDA
 XI1P   n1    in   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -18,6 +18,10 @@ XD1P   d1    fast vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=2 ad=0.12 as=0.
 XD1N   d1    fast vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD2P   d2    d1   vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD2N   d2    d1   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* lateb, both edges delayed and inverted
+XLP    lateb d2   vdda vdda sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XLN    lateb d2   vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * slowb = NOR(fast, d2), slow its complement
 XNP1   nl1   fast vdda vdda sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94

@@ -19,30 +19,39 @@ XPA4   pa    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.3
 XPAC   res   vcp  pa   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * transfer pedestal Ib = 10 uA
+* Steered by switching its two cascodes, so no switch sits in series with the
+* residue node, where an NMOS switch has too little gate drive at 0.9 V
 XPI    pi    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPIC   li    vcp  pi   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPIR   res   gir  pi   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPID   dump  gid  pi   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second reference Rb = 20 uA
+* second reference Rb = 20 uA, steered the same way
 XPR1   pr    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPR2   pr    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPRC   lr    vcp  pr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPRR   res   grr  pr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPRD   dump  grd  pr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* steering
-* Wide NMOS switches, because their gate drive is only VDDA less the 0.9 V residue
-* level and its body effect, and the cascode loses Ib once a switch drops 0.3 V
-* Ib and Rb are never switched off, only steered, so their lines stay near the
-* residue level and need no recharge when the transfer starts
-XSI1   li    xfr  res  vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSI2   li    xfrb dump vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSR1   lr    ron  res  vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSR2   lr    roff dump vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode gate drivers
+* Inverters whose low rail is vcp, so an active cascode sits at its bias and an
+* idle one at VDDA
+XGIRP  gir   xfr  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGIRN  gir   xfr  vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGIDP  gid   xfrb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGIDN  gid   xfrb vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGRRP  grr   ron  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGRRN  grr   ron  vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGRDP  grd   roff vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGRDN  grd   roff vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * clamp to the dump diode
 * Outside compare and transfer the residue node is tied to the dump, which then sinks
-* Ib + Ra + Rb - 2x (10 to 50 uA), so the node never rails and the held gate sees no kick
-XCL    res   clamp dump vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Ib + Ra + Rb - 2x (10 to 50 uA), so the node never rails and the held gate sees no kick.
+* Four units keep the dump near the 0.75 to 0.9 V of an S/H input at 50 uA.
+XCL    res   clamp dump vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDD1   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDD3   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDD4   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * clamp = NOR(cmps, xfr)
 XCP1   cl1   cmps vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
