@@ -1,20 +1,33 @@
-# viomonitor build and test targets.
-#
-#   make                  build/sequencer.vvp, the sequencer for ngspice's d_cosim
-#   make sequencer-test   the sequencer's Icarus benches
-#   make clean            remove build/
+# ---------------------------------------------------------------------------
+# Makefile   build, test and sign-off targets
+# ---------------------------------------------------------------------------
+SHELL    := /bin/bash
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
 BUILD    := build
 
 SEQ_RTL  := rtl/sequencer.sv
 SEQ_TOP  := viomonitor_sequencer
 
-.PHONY: sequencer sequencer-test clean
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# d_cosim with simulation="ivlng" loads ngspice's ivlng shared library, which
-# runs this compiled design in Icarus's libvvp (see benches/sequencer_cosim.inc).
+.PHONY: sequencer sequencer-test convert test clean
+
+# ---------------------------------------------------------------------------
+# Python packages
+# ---------------------------------------------------------------------------
+# pip keeps no cache and skips its root warning, so an empty HOME works.
+$(BUILD)/python.stamp: requirements.txt | $(BUILD)
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Sequencer
+# ---------------------------------------------------------------------------
+# ngspice's d_cosim runs this compiled design in Icarus's libvvp.
 sequencer: $(BUILD)/sequencer.vvp
 
 $(BUILD)/sequencer.vvp: $(SEQ_RTL) | $(BUILD)
@@ -26,8 +39,8 @@ $(BUILD)/sequencer_tb.vvp: $(SEQ_RTL) verification/sequencer_tb.sv | $(BUILD)
 $(BUILD)/reset_test.vvp: $(SEQ_RTL) verification/reset_test.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s reset_test -o $@ $^
 
-# Runs both benches and passes only if the self-checking bench made at least
-# 100 checks with no failure and no output was ever unknown.
+# The self-checking bench passes only with at least 100 checks and no
+# failure, and the reset test only with no unknown output.
 sequencer-test: $(BUILD)/sequencer_tb.vvp $(BUILD)/reset_test.vvp
 	$(VVP) -n $(BUILD)/sequencer_tb.vvp | tee $(BUILD)/sequencer_tb.log
 	$(VVP) -n $(BUILD)/reset_test.vvp | tee $(BUILD)/reset_test.log
@@ -39,6 +52,46 @@ sequencer-test: $(BUILD)/sequencer_tb.vvp $(BUILD)/reset_test.vvp
 	    $(BUILD)/reset_test.log; then passed=$$((passed+1)); \
 	else failed=$$((failed+1)); echo "reset_test: FAILED"; fi; \
 	echo "sequencer-test: $$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+# ---------------------------------------------------------------------------
+# Whole converter at tt
+# ---------------------------------------------------------------------------
+# signoff sim prints only the figures, so the code table that the static
+# bench's post step wrote is printed from its log.
+convert: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
+	@status=0; \
+	$(SIGNOFF) sim signoff/viomonitor.toml static --corner tt --out $(BUILD)/convert || status=$$?; \
+	cat $(BUILD)/convert/spec/static/*/post.log || { echo "convert: no code table"; status=1; }; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+# Every step runs after a failed one, so one log shows them all. pytest exits
+# 5 when it collects no test, and that counts as a failure like any non-zero
+# exit. SIGNOFF OPEN exits 0 and passes, FAIL and ERROR do not.
+test: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
+	@set -o pipefail; passed=0; failed=0; \
+	echo "test: pytest"; \
+	if $(PYTHON) -m pytest -q tests; then passed=$$((passed+1)); \
+	else failed=$$((failed+1)); echo "test: pytest FAILED"; fi; \
+	\
+	echo "test: sequencer-test"; \
+	if $(MAKE) --no-print-directory sequencer-test; then passed=$$((passed+1)); \
+	else failed=$$((failed+1)); echo "test: sequencer-test FAILED"; fi; \
+	\
+	if [ -z "$(CONFIGS)" ]; then \
+	    failed=$$((failed+1)); echo "test: no signoff configuration in signoff/"; fi; \
+	for config in $(CONFIGS); do \
+	    log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+	    echo "test: signoff run $$config"; \
+	    if $(SIGNOFF) run $$config 2>&1 | tee $$log; then passed=$$((passed+1)); \
+	    else failed=$$((failed+1)); echo "test: signoff run $$config FAILED (log in $$log)"; fi; \
+	done; \
+	\
+	if [ -f signoff/pending ]; then echo "test: signoff/pending"; cat signoff/pending; fi; \
+	echo "$$passed passed, $$failed failed"; \
 	test $$failed -eq 0
 
 $(BUILD):

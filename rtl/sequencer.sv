@@ -1,43 +1,13 @@
-// viomonitor_sequencer: phase generator, decision deskew and wake-up control
-// of the 7-bit current-mode pipeline ADC.
-//
-// One conversion period is 16 ticks of clk (16 MHz, 62.5 ns a tick). A 4-bit
-// counter t names the tick. Every output comes straight from a flip-flop whose
-// input is the decode of the next counter value, so during tick n (the period
-// after the edge at which t became n) the outputs show the tick-n phases:
-//
-//   tick       0      1        2..7      8      9        10..15
-//   odd        reset  compare  transfer  -      -        -
-//   even       -      -        -         reset  compare  transfer
-//   track_in   -      -        -         -      -        high
-//
-// The input is sampled at the end of tick 15. The analog latch of slice k
-// holds D_k for 16 ticks from the end of its compare tick. For the sample
-// taken just before period p:
-//
-//   period p   : D1 at the edge starting tick 4, D2 at the edge starting 12
-//   period p+1 : D3, D4        period p+2 : D5, D6       period p+3 : D7
-//
-// The code is presented at the edge starting tick 5 of period p+3, 53 ticks
-// after the sampling instant, with valid high for that one tick. The even
-// slices work on complemented residues, so b_k = D_k for odd k and ~D_k for
-// even k; code = {b1, ..., b7}.
-//
-// Wake-up: pd resets every register at once. Its falling edge passes
-// SYNC_STAGES (2) synchroniser flip-flops; the last one is pd_analog itself,
-// so pd_analog falls two edges after pd. At that edge (the release edge)
-// boost rises for BOOST_TICKS ticks and t starts at START, chosen so that the
-// first sampling instant is SETTLE_TICKS ticks after the release edge. The
-// phases run from the release edge so the pipeline flushes while the bias
-// settles; the DISCARD code presentations whose samples precede the end of
-// the settling count are dropped (code and valid stay unchanged).
-
+// ---------------------------------------------------------------------------
+// sequencer.sv   phases, wake-up and code alignment of the converter
+// ---------------------------------------------------------------------------
+// ngspice's d_cosim loads this module into Icarus and needs its timescale.
 `timescale 1ns / 1ps
 
 module viomonitor_sequencer #(
     parameter int SETTLE_TICKS = 48,  // W: release edge to first sampling instant, >= 1
     parameter int BOOST_TICKS  = 16,  // bias fast-start length after release
-    parameter int SYNC_STAGES  = 2    // pd synchroniser length (2); pd_analog is the last stage
+    parameter int SYNC_STAGES  = 2    // pd synchroniser length, at least 2
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -58,25 +28,28 @@ module viomonitor_sequencer #(
   // ---------------------------------------------------------------------------
   // Constants
   // ---------------------------------------------------------------------------
-  // The first end of tick 15 lands SETTLE_TICKS ticks after the release edge
-  // when t starts at -SETTLE_TICKS modulo 16.
+  // t starts at -SETTLE_TICKS modulo 16 on the release edge, so the first end
+  // of tick 15 comes exactly SETTLE_TICKS ticks after it.
   localparam logic [3:0] START = 4'((16 - (SETTLE_TICKS % 16)) % 16);
 
-  // Presentations happen 53 ticks after a sampling instant, every 16 ticks.
-  // The first kept one is SETTLE_TICKS + 53 ticks after release; the ones
-  // before it (at least one tick after release) number (SETTLE_TICKS + 52) / 16.
+  // The phases run from the release edge, so codes are presented every 16
+  // ticks before the first settled sample is through the pipeline. The first
+  // one kept comes SETTLE_TICKS + 53 ticks after release, and the earlier
+  // ones, at least one tick after release, number (SETTLE_TICKS + 52) / 16.
   localparam int DISCARD   = (SETTLE_TICKS + 52) / 16;
   localparam int DISCARD_W = $clog2(DISCARD + 1);
   localparam int BOOST_W   = (BOOST_TICKS < 1) ? 1 : $clog2(BOOST_TICKS + 1);
 
-  // Ticks (value of t during the tick before the edge) at which data moves.
+  // data moves at the edge that ends these ticks
   localparam logic [3:0] T_ODD_CAPTURE  = 4'd3;   // edge that starts tick 4
   localparam logic [3:0] T_PRESENT      = 4'd4;   // edge that starts tick 5
   localparam logic [3:0] T_EVEN_CAPTURE = 4'd11;  // edge that starts tick 12
 
   // ---------------------------------------------------------------------------
-  // Power-down synchroniser (SYNC_STAGES >= 2). Its last stage is pd_analog.
+  // Power-down synchroniser
   // ---------------------------------------------------------------------------
+  // pd resets every register at once, but its falling edge passes SYNC_STAGES
+  // flip-flops. The last one is pd_analog, which starts the counter.
   localparam int LAST = SYNC_STAGES - 1;
 
   logic [LAST:0] sync_q;
@@ -93,8 +66,10 @@ module viomonitor_sequencer #(
   assign run_d     = ~sync_q[LAST-1];
 
   // ---------------------------------------------------------------------------
-  // Tick counter and phase outputs (registered next-state decode)
+  // Tick counter and phases
   // ---------------------------------------------------------------------------
+  // Each phase is decoded from the next count and registered, so the analog
+  // switches see no decode glitch and tick n's phases are high during tick n.
   logic [3:0] t_q;
   logic [3:0] t_d;
 
@@ -154,7 +129,8 @@ module viomonitor_sequencer #(
   // D2 of q, D4 of q-1 and D6 of q-2, and the partial codes move one stage on:
   //   s0 = b1..b2 of q, s1 = b1..b4 of q-1, s2 = b1..b6 of q-2.
   // At the tick-5 edge of q, s2 (loaded at the tick-12 edge of q-1) and b7
-  // both belong to sample q-3.
+  // both belong to sample q-3. Even slices work on complemented residues, so
+  // D2, D4 and D6 are inverted on capture.
   logic       odd_capture, even_capture, present;
   logic       b1_q, b3_q, b5_q, b7_q;
   logic [1:0] s0_q;

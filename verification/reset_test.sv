@@ -1,16 +1,6 @@
-// reset_test: every output of viomonitor_sequencer is 0 or 1, never X or Z,
-// from the first clk edge with pd high, through power-down and for 200
-// cycles after release.
-//
-//   iverilog -g2012 -o build/reset_test.vvp rtl/sequencer.sv verification/reset_test.sv
-//   vvp -n build/reset_test.vvp
-//
-// pd is high from time 0 and clk runs; the registers start unknown, as in
-// silicon. The decisions are known levels (pseudo-random, changing every
-// tick), so that only the sequencer itself could produce an unknown. The
-// last line is "unknown_outputs = N", the number of ticks times outputs
-// found unknown.
-
+// ---------------------------------------------------------------------------
+// reset_test.sv   unknown-output test of the sequencer
+// ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module reset_test;
@@ -47,7 +37,8 @@ module reset_test;
 
   always #(T_CLK / 2) clk = ~clk;
 
-  // Known, changing decisions: a 7-bit LFSR stepped just after each edge.
+  // Decisions are known levels from a 7-bit LFSR stepped just after each
+  // edge, so only the sequencer can make an unknown output.
   always @(posedge clk) decision <= #1 {decision[5:0], decision[6] ^ decision[5]};
 
   int unknown_outputs = 0;
@@ -69,6 +60,7 @@ module reset_test;
     end
   endtask
 
+  // pd is high from time 0 and the registers start unknown, as in silicon.
   initial begin
     @(posedge clk);                       // first edge with pd high
     repeat (PD_CYCLES) begin
@@ -84,7 +76,7 @@ module reset_test;
       if (valid === 1'b1) valids++;
     end
     $display("ticks checked = %0d, valid codes seen = %0d", samples, valids);
-    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_outputs = %0d", unknown_outputs);  // read by make sequencer-test
     $finish(0);
   end
 

@@ -1,32 +1,6 @@
-// sequencer_tb: self-checking Icarus bench for viomonitor_sequencer.
-//
-//   iverilog -g2012 -o build/sequencer_tb.vvp rtl/sequencer.sv verification/sequencer_tb.sv
-//   vvp -n build/sequencer_tb.vvp
-//
-// Three lanes share clk and pd, each with its own sequencer (different
-// SETTLE_TICKS and BOOST_TICKS) and its own ideal analog pipeline:
-//
-// * Reference timing, counted by the bench from the pd falling edge and not
-//   read from the sequencer: r is the number of rising edges since the
-//   release edge (the second edge after pd fell; r = 0 there). During tick r
-//   the tick number is (r - W) mod 16, so the first sampling instant (end of
-//   a tick 15) falls W ticks after release.
-// * A sample is taken at each edge r_s that starts tick 0, with the input
-//   code x taken from a ramp and then a 16-bit LFSR. Slice k latches its
-//   decision for that sample at the end of its compare tick, the edge
-//   r_s + 8k - 6, and holds it until that edge 16 ticks later. The latch
-//   output is X for a short regeneration time after each latching edge, and
-//   X for any sample taken before release. D_k = b_k for odd k and ~b_k for
-//   even k, with b_1 the MSB of x.
-// * Each tick the bench compares every output with the reference: pd_analog,
-//   boost, the six phases and track_in, exactly one phase high while running,
-//   valid high only 53 ticks after a settled sampling instant and for one
-//   tick, and code equal to that sample's input from then on.
-//
-// Scenario: release, 300 checked conversions on the W = 48 lane; pd
-// asserted mid-tick and released again; a pd glitch shorter than a tick; a
-// further run. The last two lines are "checks = N" and "failures = N".
-
+// ---------------------------------------------------------------------------
+// sequencer_tb.sv   self-checking testbench of the sequencer
+// ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module sequencer_lane #(
@@ -78,6 +52,9 @@ module sequencer_lane #(
   // ---------------------------------------------------------------------------
   // Reference time base
   // ---------------------------------------------------------------------------
+  // The bench counts its own time from the fall of pd and never reads the
+  // sequencer's counter. r = edges - 2 is 0 at the release edge, and during
+  // tick r the tick number is (r - W) mod 16.
   int edges = 0;  // rising edges since pd fell (0 while pd is high)
 
   always @(posedge clk or posedge pd) begin
@@ -121,6 +98,10 @@ module sequencer_lane #(
     return (k % 2 == 1) ? b : ~b;
   endfunction
 
+  // Slice k latches a sample's decision at the end of its compare tick, the
+  // edge r_s + 8k - 6, and holds it for 16 ticks. The latch output is X for
+  // T_REGEN after each latching edge and for any sample taken before release,
+  // so a capture at the wrong edge shows up as an X or a wrong code.
   initial decision = 'x;
 
   always @(posedge clk) begin : latches
@@ -267,12 +248,13 @@ module sequencer_tb;
 
     $display("codes checked: W=48 %0d, W=20 %0d, W=100 %0d",
              lane48.codes, lane20.codes, lane100.codes);
+    // make sequencer-test reads these two lines
     $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks);
     $display("failures = %0d", lane48.failures + lane20.failures + lane100.failures);
     $finish(0);
   end
 
-  // Watchdog.
+  // watchdog
   initial begin
     #(2_000_000.0);
     $display("FAIL: time-out");

@@ -1,0 +1,203 @@
+# viomonitor
+
+viomonitor is a 7-bit current-input ADC hard macro on SKY130 for the optical-power monitor of a transceiver. It digitizes 0 to 10 uA of monitor-photodiode current at 1 MS/s and then sleeps in power-down until the next burst. The first valid code comes within 10 us of power-down release at every corner.
+
+## 1 Design
+
+The signal path is a current-mode pipeline of seven 1-bit slices. Each slice holds its residue in a cascoded switched-current sample-and-hold, doubles it in a common-centroid 2:1 mirror, compares the doubled current with a reference current and subtracts that reference when its decision is 1. An input conveyor holds IIN at 0.5 V and delivers twice the photocurrent on top of a 10 uA pedestal. A bias block turns the reference current at IREF into every current in the macro, and a SystemVerilog sequencer makes the sample phases, handles wake-up and aligns the seven decisions into one code.
+
+The block diagram below shows the signal path and the sequencer.
+
+```
+ IIN    +-----------+ Ib+2Iin +---------+  +---------+  +---------+       +---------+
+ --->---| conveyor  |-------->| slice 1 |->| slice 2 |->| slice 3 |- ... -| slice 7 |
+        +-----------+         +---------+  +---------+  +---------+       +---------+
+              ^                    | d1         | d2 (matched) | d3             | d7
+ IREF   +-----------+  sources     v            v              v                v
+ --->---|   bias    |======> +-----------------------------------------------------+
+        +-----------+ PD     |   sequencer: wake-up, phases, polarity, alignment   |-> CODE[6:0]
+ PD, CLK ------------------->+-----------------------------------------------------+-> VALID
+```
+
+The sample-and-hold memory is also the input device of the 2:1 mirror, so the doubled current exists from the first instant of the hold. The comparator reads the slice's own residue node, so slice 1's mirror error becomes a gain error with no DNL weight. Slices 2 and 3 carry most of the DNL weight and use a large matched mirror, while slices 1 and 4 to 7 use a small fast one. Every internal current rides on the 10 uA pedestal, so no memory transistor runs near zero current. The reasons and the error budget are given in the viomonitor architecture, sections 1 and 6.
+
+## 2 Results
+
+The rows are judged at the corners below, and VDDA and VDDD are set to the same voltage.
+
+| Corner  | Process | Supply | Temperature | Resistors and capacitors |
+|---------|---------|--------|-------------|--------------------------|
+| tt      | tt      | 1.80 V | 27 C        | typical                  |
+| ss_cold | ss      | 1.62 V | -40 C       | high                     |
+| ff_hot  | ff      | 1.98 V | 85 C        | low                      |
+
+The table below holds one row for each locked row of the specification. A figure is entered as the worst value over the row's corners, followed by the commit of the signoff run that made it. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic.
+
+| Row                | Limit             | Corners                        | Bench         | Source                  | Figure      |
+|--------------------|-------------------|--------------------------------|---------------|-------------------------|-------------|
+| convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic               | not yet run |
+| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic               | not yet run |
+| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | extracted layout        | not yet run |
+| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic               | not yet run |
+| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic               | not yet run |
+| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic               | not yet run |
+| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic               | not yet run |
+| conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic               | not yet run |
+| dnl_high           | ≤ 0.75 LSB        | every corner, 40 seeds         | model         | model                   | not yet run |
+| dnl_low            | ≥ -0.75 LSB       | every corner, 40 seeds         | model         | model                   | not yet run |
+| missing_codes      | 0                 | every corner, 40 seeds         | model         | model                   | not yet run |
+| sndr_nyquist       | ≥ 40 dB           | every corner                   | model         | model                   | not yet run |
+| model_agreement    | ≤ 1 LSB           | every corner                   | agreement     | model against schematic | not yet run |
+| sequencer_checks   | ≥ 100             | one run                        | sequencer     | logic, RTL in Icarus    | not yet run |
+| sequencer_failures | 0                 | one run                        | sequencer     | logic, RTL in Icarus    | not yet run |
+| sequencer_reset    | 0 unknown outputs | one run                        | sequencer     | logic, RTL in Icarus    | not yet run |
+| setup_slack_slow   | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
+| hold_slack_slow    | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
+| setup_slack_fast   | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
+| hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
+| route_violations   | 0                 | one run                        | flow          | logic, routed netlist   | not yet run |
+
+The stretch row is printed and gates nothing. The model takes its block parameters from simulations at the same corner. Its sampling noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+
+## 3 Ports
+
+The macro has the pins listed below. VDDA and VDDD both range from 1.62 to 1.98 V. There is one ground, because two grounds that both tap the substrate are one net.
+
+| Pin       | Direction | Domain | Function                                                          |
+|-----------|-----------|--------|-------------------------------------------------------------------|
+| IIN       | analog in | VDDA   | photodiode cathode, held at 0.5 V, 0 to 10 uA drawn out of it     |
+| IREF      | analog in | VDDA   | 10 uA reference current into the pin, sets full scale             |
+| CLK       | in        | VDDD   | 16 MHz master clock, 16 ticks of 62.5 ns per conversion           |
+| PD        | in        | VDDD   | power-down, active high, also resets the sequencer asynchronously |
+| CODE[6:0] | out       | VDDD   | output code, CODE[6] from slice 1                                 |
+| VALID     | out       | VDDD   | high for one CLK cycle when CODE is new                           |
+| VDDA      | supply    |        | analog supply                                                     |
+| VDDD      | supply    |        | digital supply                                                    |
+| VSS       | supply    |        | common ground                                                     |
+
+The photodiode and the reference source may stay on in power-down. IIN is then shorted to VSS and IREF is shunted to VSS, so neither current reaches VDDA.
+
+## 4 Timing
+
+### 4.1 Conversion
+
+A conversion lasts 16 ticks of CLK. Odd slices work in ticks 0 to 7 and even slices in ticks 8 to 15. The sequencer drives the phases in the table below, each through a phase driver from VDDA. Every phase comes straight from a flip-flop, so it is high for whole ticks.
+
+| Tick     | Phase high              | Action                                                                |
+|----------|-------------------------|-----------------------------------------------------------------------|
+| 0        | reset_odd               | odd S/H holds, residue node clamped, comparator inverters auto-zeroed |
+| 1        | compare_odd             | residue node integrates, latch decides at the end of the tick         |
+| 2 to 7   | transfer_odd            | residue flows into the next S/H, which samples                        |
+| 8        | reset_even              | as tick 0, even slices                                                |
+| 9        | compare_even            | as tick 1, even slices                                                |
+| 10 to 15 | transfer_even, track_in | as ticks 2 to 7, even slices, and S/H 1 tracks the conveyor           |
+
+The input is sampled at the end of tick 15, when S/H 1 stops tracking. Slice k latches its decision D_k 2 + 8 (k - 1) ticks later, at the end of its compare tick, and holds it for 16 ticks. The sequencer captures D1, D3, D5 and D7 at the edge that starts tick 4 and D2, D4 and D6 at the edge that starts tick 12. Even slices work on complemented residues, so their decisions are inverted on capture. For the sample taken before period p, D1 and D2 arrive in period p, D3 and D4 in p+1, D5 and D6 in p+2 and D7 in p+3.
+
+CODE is presented at the edge that starts tick 5 of period p+3, 53 ticks (3.31 us) after the sampling instant. VALID is high for that one tick and CODE holds until the next code. CODE[6] is the bit of slice 1.
+
+### 4.2 Wake-up
+
+PD high resets every register of the sequencer at once. Its falling edge passes two synchroniser flip-flops, the last of which drives pd_analog. The release edge is therefore the second rising CLK edge after PD falls. Wake-up then runs in the order below, with the sequencer's default parameters SETTLE_TICKS = 48 and BOOST_TICKS = 16.
+
+| Event                                                  | Ticks after release | Time after release |
+|--------------------------------------------------------|---------------------|--------------------|
+| pd_analog falls, boost rises, the phase counter starts | 0                   | 0                  |
+| boost falls, the bias fast-start leg turns off         | 16                  | 1.0 us             |
+| first settled sampling instant                         | 48                  | 3.0 us             |
+| first VALID                                            | 101                 | 6.31 us            |
+
+The counter starts at tick (16 - SETTLE_TICKS mod 16) mod 16, which is tick 0 here, so the end of a tick 15 falls exactly SETTLE_TICKS ticks after release. The phases run from the release edge, so the pipeline flushes while the bias settles. The six code presentations that come before the first settled sample reaches the output are dropped, with VALID low and CODE left at 0. From the fall of PD the first valid code comes 102 to 103 ticks later, 6.38 to 6.44 us, against the specification's 10 us. The stretch goal of 5 us needs SETTLE_TICKS of 24 or less.
+
+A PD pulse of any length, even shorter than a tick, restarts the whole sequence.
+
+### 4.3 Sequencer in ngspice
+
+Decks simulate the sequencer RTL in Icarus through ngspice's d_cosim code model. The subcircuit viomonitor_sequencer_cosim in benches/sequencer_cosim.inc wraps it with these ports, in order: clk, pd, d1 to d7, pd_analog, boost, reset_odd, compare_odd, transfer_odd, reset_even, compare_even, transfer_even, track_in, code0 to code6, valid, vddd and vss.
+
+Its inputs switch at vddd/2 and its outputs swing from 0 to vddd, where vddd is the global parameter that signoff sets for each corner. The node vddd is not loaded. Every bridge and gate has 0.2 ns edges, and a CLK edge reaches the outputs about 0.6 ns later. A deck must hold pd high from time 0, and the sequencer is then reset at about 1 ns. A deck can hold only one instance.
+
+The compiled design build/sequencer.vvp must exist before a deck runs, and `make` writes it. Decks name it as `$ROOT/build/sequencer.vvp`, which signoff resolves for its own runs. To run a deck by hand, replace $ROOT with the project's absolute path in copies of the deck and of the include file, and add `.param vddd=1.8`. The path must be all lower-case, because ngspice lower-cases sim_args.
+
+```
+sed "s|\$ROOT|$PWD|g" benches/sequencer_cosim.inc > RUNDIR/seq.inc
+```
+
+## 5 Blocks
+
+Each block is one SPICE file and one signoff cell, except the parents, which decks include. The table below lists them with their supply-current budgets at tt. The viomonitor architecture, section 3, gives each block's design.
+
+| Cell                     | File                              | Function                                                               | Budget at tt              |
+|--------------------------|-----------------------------------|------------------------------------------------------------------------|---------------------------|
+| viomonitor_conveyor      | spice/viomonitor_conveyor.sp      | regulated NMOS common gate holding IIN at 0.5 V, sources Ib + 2 Iin    | 60 uA                     |
+| viomonitor_bias          | spice/viomonitor_bias.sp          | NMOS diode on IREF, weighted PMOS source array, counted fast-start leg | 160 uA                    |
+| viomonitor_sample_hold   | spice/viomonitor_sample_hold.sp   | NMOS memory with lvt cascode and bootstrapped gate switch              | 10 to 30 uA               |
+| viomonitor_stage         | spice/viomonitor_stage.sp         | four output units on the held gate, PMOS sources, Iref steered by D    | 50 to 70 uA               |
+| viomonitor_comparator    | spice/viomonitor_comparator.sp    | MIM coupling capacitor, two auto-zeroed inverters, regenerative latch  | 10 uA                     |
+| viomonitor_phase_driver  | spice/viomonitor_phase_driver.sp  | phase buffer from VDDA, gate switch opens before drain switch          | 30 uA                     |
+| viomonitor_slice         | spice/viomonitor_slice.sp         | S/H, stage and comparator with small units (slices 1 and 4 to 7)       | 70 uA                     |
+| viomonitor_slice_matched | spice/viomonitor_slice_matched.sp | the same circuit with large matched units (slices 2 and 3)             | 70 uA                     |
+| viomonitor_adc           | spice/viomonitor_adc.sp           | conveyor, bias, phase drivers and seven slices                         | 740 uA with the sequencer |
+| viomonitor_sequencer     | rtl/sequencer.sv                  | wake counter, phases, polarity of even slices, code alignment          | 30 uA                     |
+
+The converting budget at tt is 740 uA against the specification's 1 mA. The small and matched slices are distinct cells, so the extracted slice 1 never stands in for slices 2 and 3. No block is self-biased, because every current derives from IREF, and the conveyor is the only feedback amplifier.
+
+## 6 Set-up and use
+
+The project needs these tools on the machine: ngspice, Icarus Verilog (iverilog and vvp), Yosys, GNU make, Python 3.11 with pip, and signoff. signoff is installed on the machine as /usr/local/bin/signoff and is not part of the project. The Python packages (numpy, scipy, matplotlib and pytest) are pinned in requirements.txt. numpy stays at 2.4.6 because python3 also sees the site-packages of signoff's own Python, which holds numpy 2.4.6, and pip would uninstall that copy to install any other version and so break signoff.
+
+On a fresh machine two commands do all the set-up. `make convert` runs the whole converter at tt and prints its codes against the ideal ones, and `make test` builds everything, passes the tests and runs signoff. Both install the pinned Python packages on first use. The make targets are listed below.
+
+| Command               | Action                                                                                     |
+|-----------------------|--------------------------------------------------------------------------------------------|
+| `make`                | compiles the sequencer into build/sequencer.vvp for d_cosim                                |
+| `make sequencer-test` | runs the sequencer testbench and reset test in Icarus                                      |
+| `make convert`        | simulates the static bench at tt and prints level, time, input, ideal code, code and error |
+| `make test`           | pytest, sequencer-test and `signoff run` on each configuration in signoff/                 |
+| `make clean`          | removes build/                                                                             |
+
+`make test` runs every step even after a failed one, saves each signoff run's output in build/signoff-NAME.log and prints signoff/pending, if it exists, after the runs. Its last line counts its own steps as `N passed, N failed`. A whole signoff run simulates the whole converter at every corner and takes many minutes. One bench at one corner is run by `signoff sim signoff/viomonitor.toml BENCH --corner tt`.
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, and `make test` passes it. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make test`.
+
+CI runs .ci/run in a fresh clone. It installs make, patch, git and ca-certificates from Debian and the Python packages from requirements.txt, stops with a message if ngspice, iverilog, vvp, yosys, signoff or python3 is missing, runs `make test` and prints its wall time.
+
+## 7 Verification
+
+The locked rows name the benches below, each run by signoff at the row's corners. The state column tells how far each one is.
+
+| Bench         | Form            | Circuit                                                                                         | State                |
+|---------------|-----------------|-------------------------------------------------------------------------------------------------|----------------------|
+| static        | deck and Python | whole converter with the sequencer in d_cosim, 16 DC levels at code centres, 3 conversions each | in the configuration |
+| gain          | deck            | slice 1 with its real phases from the idle state, loaded by slice 2's S/H                       | deck written         |
+| wake          | deck            | whole converter, PD falls at 1 us, every code flagged by VALID judged                           | not yet written      |
+| powerdown     | deck            | whole converter with PD high, photocurrent and IREF on, VDDA current averaged                   | not yet written      |
+| power         | deck            | whole converter at full scale, sequencer as its synthesised netlist of kit cells                | not yet written      |
+| conveyor_loop | deck            | conveyor with the photodiode model, loop broken at the regulating amplifier                     | not yet written      |
+| model         | command         | characterisation deck of the bias, conveyor and slices, then the Python model                   | not yet written      |
+| agreement     | command         | whole converter on a 32-point ramp, then the model at the same corner                           | not yet written      |
+| sequencer     | command         | sequencer testbench and reset test in Icarus                                                    | make target only     |
+| flow          | command         | the stock OpenROAD flow on sky130hd, timed by OpenSTA with a 5% derate                          | not yet written      |
+
+The photodiode bench model is a current source in parallel with cpd (2 pF by default) and 1 GOhm. IREF comes from a 10 uA source with 10 MOhm and 1 pF. CLK and PD reach the sequencer through 50 Ohm with 0.2 ns edges.
+
+The sequencer testbench runs three sequencers side by side, with SETTLE_TICKS of 48, 20 and 100 and BOOST_TICKS of 16, 5 and 0. Each has an ideal pipeline whose latches are unknown while they regenerate and for any sample taken before release. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
+
+pytest covers the code reader and the static measurement with synthetic ngspice records of known codes. A swapped bit order, a truncated record and a garbled value must fail.
+
+## 8 Files
+
+The project is laid out as follows.
+
+| Path             | Contents                                                                    |
+|------------------|-----------------------------------------------------------------------------|
+| spice/           | one block per file, and the parent netlists                                 |
+| benches/         | ngspice decks and the sequencer's d_cosim subcircuit                        |
+| rtl/             | the sequencer                                                               |
+| verification/    | the sequencer testbench and reset test                                      |
+| viomonitor/      | Python package for the measurements                                         |
+| tests/           | pytest, with own inputs in tests/cases/ and outside ones in tests/fixtures/ |
+| signoff/         | the signoff configuration, the locked limits and any pending list           |
+| Makefile         | build, test and sign-off targets                                            |
+| requirements.txt | pinned Python packages                                                      |
+| .ci/run          | CI entry point                                                              |
