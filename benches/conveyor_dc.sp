@@ -1,0 +1,77 @@
+* viomonitor conveyor transfer and power-down current
+* ----------------------------------------------------------------------------
+* conveyor_dc.sp    conveyor gain, pedestal and power-down current
+* ----------------------------------------------------------------------------
+.param vdd=1.8 cpd=2p down=0
+
+* ----------------------------------------------------------------------------
+* supplies, reference and photodiode
+* ----------------------------------------------------------------------------
+Vdda   vdda  0  {vdd}
+Vconv  vdda  vddc 0
+Vpd    pd    0  {vdd*down}
+Vpdb   pdb   0  {vdd*(1-down)}
+Vtrk   trk   0  {vdd}
+Vtrkb  trkb  0  0
+Iref   vdda  iref 10u
+Rref   vdda  iref 10meg
+Cref   iref  0    1p
+Ipd    iin   0    0
+Cpd    iin   0    {cpd}
+Rdark  iin   0    1g
+
+* ----------------------------------------------------------------------------
+* bias, conveyor and S/H 1 load
+* ----------------------------------------------------------------------------
+XBIAS  iref vbp vcp vcn pd pdb 0 vdda 0 viomonitor_bias
+XCONV  iin  out trk trkb pd pdb vbp vcp iref vcn vddc 0 viomonitor_conveyor
+Vout   out   outs 0
+* The load is S/H 1's memory diode-connected through its cascode. The drain
+* switch is left out, because it cannot pass 10 uA at ss_cold.
+XLC    outs  vcn  lm   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1    lm    outs 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2    lm    outs 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pedestal as the slices receive it
+* One PMOS unit and its cascode into the S/H input level, for comparison
+XPU    pu    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUC   unit  vcp  pu   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vunit  unit  0    0.8
+
+.control
+set num_threads=1
+save i(vout) i(vconv) i(vunit) i(vdda) v(iin) v(out)
+
+* transfer
+dc ipd 0 10u 1u
+let iout = i(vout)
+let span = length(iout) - 1
+let gain = (iout[span] - iout[0]) / 10u
+let fit = iout[0] + gain * vector(span + 1) * 1u
+let error = vecmax(abs(iout - fit)) * 1e9
+let unit = i(vunit)
+let offset = (iout[0] - unit[0]) * 1e9
+let pedestal = (iout[0] - 10u) * 1e9
+let supply = i(vconv)
+let ivdda = supply[0] * 1e6
+let viin = v(iin)
+let low = vecmin(viin)
+let high = vecmax(viin)
+echo "conveyor_gain = $&gain"
+echo "conveyor_offset_na = $&offset"
+echo "conveyor_pedestal_error_na = $&pedestal"
+echo "conveyor_linearity_na = $&error"
+echo "conveyor_ivdda_ua = $&ivdda"
+echo "conveyor_iin_min_v = $&low"
+echo "conveyor_iin_max_v = $&high"
+
+* power-down, 10 uA lit
+alter ipd dc=10u
+alterparam down=1
+reset
+tran 10n 4u
+meas tran ipdn avg i(vconv) from=3u to=4u
+let pdna = ipdn * 1e9
+echo "conveyor_pd_ivdda_na = $&pdna"
+.endc
+.end

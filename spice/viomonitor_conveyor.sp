@@ -1,0 +1,76 @@
+* ----------------------------------------------------------------------------
+* viomonitor_conveyor.sp    regulated common-gate input current conveyor
+* ----------------------------------------------------------------------------
+.subckt viomonitor_conveyor_core iin out trk trkb pd pdb vbp vcp iref vcn amp gate vdda vss
+
+* regulating amplifier
+* Common source on IIN, so IIN sits at the Vgs of XA at 2.5 uA, close to the
+* 0.46 V of the cascoded NMOS unit drains.
+XAL    amp   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XA     amp   iin  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCC    amp   vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* common gate
+* Wide, so it runs in weak inversion and its gate stays low at ss_cold
+XCG    cgd   gate iin  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* drain source, 2 Ib
+* Cascodes are wide to keep the units saturated at ss_cold and the output
+* current steady over the S/H input swing.
+XPI1   pi    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPI2   pi    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPIC   cgd   vcp  pi   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* diode and standing current
+* Long units, because the standing sink's drain sits at IIN and not under a
+* cascode, and its ratio to the diode sets the gain.
+* The diode takes what the common gate leaves of 2 Ib, and XS mirrors it 1:1 out
+* of IIN, so the common gate carries (2 Ib + Iin) / 2 and the diode (2 Ib - Iin) / 2.
+XD     nd    cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDC    cgd   vcn  nd   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XS     iin   cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output sink, four units
+XO1    no    cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XO2    no    cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XO3    no    cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XO4    no    cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOCO   out   nco  no   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOCD   dump  ncd  no   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output source, Ib + 4 Ib
+XP1    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP3    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP4    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP5    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPCO   out   pco  po   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPCD   dump  pcd  po   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* dump diode
+* Two units put the dump at the S/H input level for Ib + 2 Iin.
+XDD1   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* cascode gate drivers
+* PMOS gates swing between vcp and VDDA, NMOS gates between vcn and VSS.
+XGCOP  pco   trk  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGCON  pco   trk  vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGCDP  pcd   trkb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGCDN  pcd   trkb vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGNOP  nco   trkb vcn  vcn  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGNON  nco   trkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGNDP  ncd   trk  vcn  vcn  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGNDN  ncd   trk  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down
+* IIN goes to VSS and the common gate closes, so a lit photodiode draws nothing from VDDA.
+XZI    iin   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XZA    amp   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZD    cgd   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends viomonitor_conveyor_core
+
+.subckt viomonitor_conveyor iin out trk trkb pd pdb vbp vcp iref vcn vdda vss
+XCORE  iin out trk trkb pd pdb vbp vcp iref vcn amp amp vdda vss viomonitor_conveyor_core
+.ends viomonitor_conveyor
