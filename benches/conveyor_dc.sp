@@ -40,9 +40,11 @@ Vunit  unit  0    0.8
 
 .control
 set num_threads=1
-save i(vout) i(vconv) i(vunit) i(vdda) v(iin) v(out)
+save i(vout) i(vconv) i(vunit) v(iin)
 
 * transfer
+* The offset is taken against the bench's own PMOS unit, which is the pedestal
+* that the slices subtract. The pedestal error is taken against 10 uA.
 dc ipd 0 10u 1u
 let iout = i(vout)
 let span = length(iout) - 1
@@ -52,8 +54,6 @@ let error = vecmax(abs(iout - fit)) * 1e9
 let unit = i(vunit)
 let offset = (iout[0] - unit[0]) * 1e9
 let pedestal = (iout[0] - 10u) * 1e9
-let supply = i(vconv)
-let ivdda = supply[0] * 1e6
 let viin = v(iin)
 let low = vecmin(viin)
 let high = vecmax(viin)
@@ -61,17 +61,22 @@ echo "conveyor_gain = $&gain"
 echo "conveyor_offset_na = $&offset"
 echo "conveyor_pedestal_error_na = $&pedestal"
 echo "conveyor_linearity_na = $&error"
-echo "conveyor_ivdda_ua = $&ivdda"
 echo "conveyor_iin_min_v = $&low"
 echo "conveyor_iin_max_v = $&high"
+
+* supply, converting at zero input
+tran 10n 2u
+meas tran supply avg i(vconv) from=1u to=2u
+let ivdda = supply * 1e6
+echo "conveyor_ivdda_ua = $&ivdda"
 
 * power-down, 10 uA lit
 alter ipd dc=10u
 alterparam down=1
 reset
 tran 10n 4u
-meas tran ipdn avg i(vconv) from=3u to=4u
-let pdna = ipdn * 1e9
+meas tran supply_down avg i(vconv) from=3u to=4u
+let pdna = supply_down * 1e9
 echo "conveyor_pd_ivdda_na = $&pdna"
 .endc
 .end

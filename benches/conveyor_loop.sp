@@ -42,16 +42,16 @@ save v(amp) v(gate)
 * loop gain T = -v(amp) / v(gate)
 let margin_min = 360
 let current_min = 0
-foreach current 0 30n 100n 300n 500n 1u 2u 3u 5u 10u
+foreach current 10u 5u 3u 2u 1u 500n 300n 100n 30n 0
   alter ipd dc=$current
   ac dec 40 100 1g
   let loop = -v(amp) / v(gate)
   let loop_db = db(loop)
   let loop_phase = cph(loop) * 180 / pi
-  meas ac crossover when loop_db=0 fall=1
-  meas ac phase_at find loop_phase at=crossover
-  let margin = 180 + phase_at
-  echo "at $current: crossover $&crossover Hz, margin $&margin deg"
+  meas ac crossover_hz when loop_db=0 fall=1
+  meas ac crossover_phase_deg find loop_phase at=crossover_hz
+  let margin = 180 + crossover_phase_deg
+  echo "at $current A: crossover $&crossover_hz Hz, margin $&margin deg"
   if margin < margin_min
     let margin_min = margin
     let current_min = $current * 1e6

@@ -4,11 +4,21 @@
 .subckt viomonitor_conveyor_core iin out trk trkb pd pdb vbp vcp iref vcn amp gate vdda vss
 
 * regulating amplifier
-* Common source on IIN, so IIN sits at the Vgs of XA at 2.5 uA, close to the
-* 0.46 V of the cascoded NMOS unit drains.
+* Common source on IIN, so IIN sits at the Vgs of XA, 0.45 to 0.56 V over the
+* corners. XCC puts the crossover near 5.5 MHz, below the input pole of the
+* common gate with 4 pF at zero photocurrent.
 XAL    amp   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
 XA     amp   iin  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCC    amp   vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* cascode line for the mirror units
+* XRA repeats XA at half its current, so rep sits at the IIN level, and XRC
+* lifts it by one cascode Vgs. The diode and output units then have their
+* drains within 25 mV of IIN, where the standing sink's drain is, at every
+* corner. On vcn they sat up to 0.1 V away, which put 0.5% into the gain.
+XRL    vcl   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XRC    vcl   vcl  rep  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XRA    rep   rep  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * common gate
 * Wide, so it runs in weak inversion and its gate stays low at ss_cold
@@ -22,12 +32,12 @@ XPI2   pi    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.3
 XPIC   cgd   vcp  pi   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * diode and standing current
-* Long units, because the standing sink's drain sits at IIN and not under a
-* cascode, and its ratio to the diode sets the gain.
 * The diode takes what the common gate leaves of 2 Ib, and XS mirrors it 1:1 out
 * of IIN, so the common gate carries (2 Ib + Iin) / 2 and the diode (2 Ib - Iin) / 2.
+* The output is then 5 Ib - 4 (2 Ib - Iin) / 2, in which only PMOS units set the
+* pedestal. The units are long because the sink's drain is not cascoded.
 XD     nd    cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDC    cgd   vcn  nd   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XDC    cgd   vcl  nd   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XS     iin   cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output sink, four units
@@ -53,14 +63,14 @@ XDD1   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * cascode gate drivers
-* PMOS gates swing between vcp and VDDA, NMOS gates between vcn and VSS.
+* PMOS gates swing between vcp and VDDA, NMOS gates between vcl and VSS.
 XGCOP  pco   trk  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGCON  pco   trk  vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGCDP  pcd   trkb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGCDN  pcd   trkb vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGNOP  nco   trkb vcn  vcn  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGNOP  nco   trkb vcl  vcl  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGNON  nco   trkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGNDP  ncd   trk  vcn  vcn  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGNDP  ncd   trk  vcl  vcl  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGNDN  ncd   trk  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down
@@ -68,9 +78,11 @@ XGNDN  ncd   trk  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as
 XZI    iin   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XZA    amp   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZD    cgd   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZC    vcl   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends viomonitor_conveyor_core
 
 .subckt viomonitor_conveyor iin out trk trkb pd pdb vbp vcp iref vcn vdda vss
+* iref, vcn and pdb are not used inside. The port list follows the converter's instance.
 XCORE  iin out trk trkb pd pdb vbp vcp iref vcn amp amp vdda vss viomonitor_conveyor_core
 .ends viomonitor_conveyor
