@@ -1,0 +1,173 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   review findings and where each is covered
+.. ---------------------------------------------------------------------------
+
+=========================
+viomonitor design review
+=========================
+
+1 Method
+========
+
+The plan was reviewed before any circuit existed, by readers who had no part
+in it and had only the requirements and the plan. Each finding below is a
+failing case that they worked through by hand from the kit's model cards.
+R15 and R16 were afterwards simulated on the first-cut sizes at ss, -40 C and
+1.62 V, and both failed as predicted. No requirement was eased for any fix.
+
+2 Findings
+==========
+
+The table gives each finding with its failing case, its severity, the fix now
+in the plan and the run that must show it closed. The state column says
+whether that run exists in the project today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 14 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The 2:1 mirror lost its feed while the S/H sampled, so at the compare
+       edge the doubled current was 1.0 to 2.1 uA low. Codes 64 to 67 read 63.
+     - high
+     - The S/H memory is the mirror's input device and its held gate drives the
+       output units.
+     - gain from the idle state, static, agreement
+     - built (gain, static)
+   * - R2
+     - A diode-connected PMOS memory leaves the residue node at 0.30 V at
+       ss_cold, where the NMOS outputs need 0.48 V.
+     - high
+     - NMOS memories and mirrors only, PMOS only as cascoded sources, residues
+       alternate in polarity and even decisions are inverted.
+     - static at ss_cold, slice operating-point listing
+     - listing not yet a row
+   * - R3
+     - A plain two-inverter comparator runs in weak inversion at ss_cold and
+       needs about 0.3 uA for a clean decision.
+     - high
+     - MIM coupling, auto-zeroed inverters, clocked latch, clamped node during
+       reset.
+     - comparator bench at every corner
+     - bench exists, not a row
+   * - R4
+     - Bias lines of 64 to 270 pF need 7 to 13 us to settle from the rails.
+     - high
+     - Weighted array, line diodes at five times a copy's current, counted
+       fast-start leg, first sampling instant at the end of the settling count.
+     - bias settling bench, wake at every corner
+     - not yet built
+   * - R5
+     - The DNL budget left out the pedestal weight of the mirror ratio and came
+       to 0.81 to 1.05 LSB.
+     - high
+     - Rebudget with the correct weights, matched slice in positions 2 and 3.
+     - model rows over 40 samples
+     - not yet built
+   * - R6
+     - A lit photodiode in power-down draws up to 10 uA from VDDA through the
+       common gate.
+     - high
+     - IIN shorted to VSS and the common-gate drain opened, IREF shunted.
+     - powerdown with 10 uA lit and IREF driven
+     - conveyor built, powerdown bench not yet
+   * - R7
+     - A wake bench at a low code passes with reference lines 5% low.
+     - medium
+     - Wake input at code 120.5 and every VALID code judged.
+     - wake
+     - not yet built
+   * - R8
+     - The conveyor margin moves with photocurrent, 43 degrees at zero input
+       against 61 at 10 uA.
+     - medium
+     - The loop bench prints the smallest margin at each photodiode
+       capacitance.
+     - conveyor_loop
+     - built
+   * - R9
+     - The supply bench cannot see VDDD while the sequencer runs in d_cosim.
+     - low
+     - The power bench runs the sequencer as kit cells at transistor level.
+     - power
+     - not yet built
+   * - R10
+     - CI would take 37 minutes on 8 cores.
+     - medium
+     - Model samples from .op and .dc only, one transient per corner, the
+       planted model fault aimed at sndr_nyquist.
+     - CI wall time printed by .ci/run
+     - printed
+   * - R11
+     - S/H 1 tracking lag takes SNDR from 42.6 to 40.3 dB.
+     - medium
+     - Small fast cell in slice 1 and a tracking term in the model.
+     - sndr_nyquist, S/H tracking bench
+     - not yet built
+   * - R12
+     - PMOS sources match poorly and need 2,000 to 3,500 um2 each for 0.07%.
+     - high
+     - Weighted array with strong line diodes, shared reference devices.
+     - source-array mismatch characterisation, model DNL rows
+     - not yet built
+   * - R13
+     - With the common gate carrying only the photocurrent, the margin falls to
+       about 24 degrees near 0.5 uA with 4 pF while 0 and 10 uA pass.
+     - high
+     - A standing current through the common gate, removed in the conveyor's
+       mirrors, and a margin taken over a photocurrent sweep.
+     - conveyor_loop at 0.5 and 4 pF, every corner
+     - built
+   * - R14
+     - A residue node at x near 0 rails during compare and kicks the shared
+       PMOS lines by about 0.5 LSB, code-dependent.
+     - medium
+     - Limited residue swing during compare, model references taken at the
+       sampling instant.
+     - stage swing bench, agreement
+     - not yet built
+   * - R15
+     - The S/H gate switch passes 3.4 pA at ss_cold (simulated), so the memory
+       gate stops short.
+     - high
+     - Bootstrapped gate drive within 1.98 V.
+     - S/H tracking bench at tt and ss_cold, static at every corner
+     - not yet built
+   * - R16
+     - An auto-zeroed CMOS inverter draws 25.7 nA at ss_cold (simulated), a
+       55 ns time constant against a 62.5 ns tick.
+     - high
+     - Inverter current from PMOS sources on the bias lines.
+     - comparator bench at tt and ss_cold
+     - not yet built
+   * - R17
+     - A matched S/H falling from 30 to 10 uA ends 0.6 LSB high after 375 ns,
+       so SNDR is near 39 dB.
+     - medium
+     - Units sized for DNL and settling together, settling factor from steps in
+       both directions, a step bench.
+     - sndr_nyquist, step
+     - not yet built
+   * - R18
+     - The model left the pedestal error shared by compare and transfer out of
+       the decision, a false 0.16 LSB of mid-scale DNL.
+     - medium
+     - The node current u_k enters both the decision and the transfer.
+     - a model test with one mirror error and zero mid-scale DNL
+     - not yet built
+
+3 Cases that held
+=================
+
+Current bookkeeping at zero, mid-scale and full-scale input gives codes 0, 64
+and 127. The 16-tick schedule has no overlaps. S/H charge injection and kT/C
+noise stay within budget, an input above full scale holds the code at 127, a
+PD toggled mid-conversion restarts the full settling count, and supplies at
+opposite ends keep the 0.36 V between the analog and digital domains well
+below a threshold. These were worked by hand and not simulated.
