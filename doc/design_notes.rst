@@ -1,0 +1,130 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst   design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=======================
+viomonitor design notes
+=======================
+
+Each note gives a failure met while building the converter, its cause and
+its fix. Figures name the run that made them. Runs marked scratch were made
+in a copy of the project outside the repository and are not benches.
+
+1 Whole converter
+=================
+
+1.1 Conveyor netlist missing
+----------------------------
+
+Every deck that includes the whole converter stopped, because
+``spice/viomonitor_conveyor.sp`` was instantiated in ``viomonitor_adc`` but
+never committed. The conveyor has since been designed and committed with its
+loop and DC benches, and CI now starts from a fresh clone so that an
+uncommitted file fails it.
+
+1.2 Run time of the static deck
+-------------------------------
+
+The first whole-converter transient (54.6 us, first-cut slices, sequencer in
+d_cosim) took 5 min 11 s on one core at tt. With the cascode-steered stage
+and the real conveyor the same deck took 13 min 33 s at tt (``signoff sim
+static --corner tt``, scratch, conveyor of commit f617e6d) and wrote 69,315
+time points, an average step of 0.79 ns. The deck's time-out is set to
+45 minutes so that the slow corner can finish. The run time per corner is
+the limit on how many whole-converter benches CI can afford.
+
+1.3 Offset from the conveyor pedestal
+-------------------------------------
+
+With an ideal stand-in in place of the conveyor (scratch, tt), codes 4 to 76
+read one low and codes 84 to 124 two low. The stand-in's 10 uA pedestal did
+not match the slices' own pedestal, which comes from a PMOS unit on vbp and
+is 10.17 uA at tt. Slice 1 compares 2 (Ib + x) with sources of four such
+units, so the mismatch moved the mid-scale transition by about 1.5 LSB. The
+conveyor therefore builds its pedestal from PMOS units on the same lines
+(five units less four NMOS copies of 2 Ib), and its output matches a PMOS
+unit within 13 nA at tt (``conveyor_dc``). With the real conveyor every code
+centre is within one code at tt (``static``, scratch at commit f617e6d).
+
+1.4 Gain error of about 1.2%
+----------------------------
+
+With the real conveyor, codes 76 to 124 read one low at tt and codes 4 to 68
+are exact. The full scale is high by about 1.2%, from two causes.
+
+* The IREF source of the benches has 10 MOhm to VDDA, and the IREF pin sits
+  at the 0.83 V gate of the reference diode, so 97 nA more than the nominal
+  10 uA reaches the pin (0.97%). The pin voltage is the gate voltage of every
+  NMOS unit. A stacked diode that would lift the pin leaves no headroom for a
+  real reference source at ss_cold, so this part is kept and stated.
+* A PMOS unit whose cascode has the density of the bias diode's cascode
+  carries 0.29% more than the pin current at tt (scratch, ``op`` of the bias
+  with copies at 0.8 and 1.0 V). The NMOS copies that feed the vbp diode have
+  their drains at vbp and not at the reference diode's drain level.
+
+The row is met with these errors. The copy error is a bias fault that also
+appears at the corners (section 2.2) and is to be fixed there.
+
+1.5 Gain deck stopped
+---------------------
+
+The gain deck once stopped at 1.94 us with "Timestep too small" at the slice
+2 ammeter, with an ideal stand-in for the conveyor and a 0.1 ns step. With
+the 0.5 ns step and the real conveyor it runs and gives 1.9988 at tt
+(``signoff sim gain --corner tt``, scratch). The cause of the earlier stop
+was not isolated.
+
+2 Blocks
+========
+
+2.1 Conveyor
+------------
+
+* Mirror cascodes on vcn cost gain. The standing sink's drain sits at IIN
+  while the diode's drain sat at the vcn cascode source, up to 0.14 V away,
+  which gave a gain of 1.9939 at tt and 1.981 at ss_cold. A local cascode
+  line (vcl), made from a half-current copy of the regulating amplifier,
+  now holds the mirror drains within 25 mV of IIN, and the units are w=8 l=8.
+* Longer PMOS cascodes (l=1) pushed the PMOS units into triode at ss_cold
+  (9.3 uA each). The cascodes went back to l=0.5 and were made wider.
+* The output current of a transient flipped by 0.3 uA on every step. This is
+  trapezoidal ringing through the 0 V ammeter, and ``.option method=gear``
+  removes it. Tracking benches use gear or average over a window.
+* The loop bench first failed with "unknown subckt", because signoff supplies
+  only the cells that a deck instantiates by name. The loop bench includes the
+  conveyor file itself, so it keeps simulating the schematic core.
+* The standing sink was first taken from the iref line, which left the
+  pedestal 118 nA from the slices' Ib through NMOS against PMOS tracking. The
+  standing current is now a 1:1 copy of the conveyor's own diode.
+
+2.2 Bias copies at the corners
+------------------------------
+
+The vcp line leaves every PMOS unit close to triode. In a scratch ``op`` of
+the bias, a unit with a density-matched cascode carries 0.29% above the pin
+current at tt, 2.7% below it at ss_cold and 0.98% above it at ff_hot, and its
+Vds exceeds Vdsat by only 15 mV at ss_cold. The vcp generator's sink XNC and
+the NMOS copies under vbp run with their drains near 0.2 V at ss_cold, out
+of saturation. This is not fixed yet and is carried with the corner work.
+
+2.3 S/H drain switch at ss_cold
+-------------------------------
+
+With the real S/H 1 as the conveyor's load, the drain switch (nfet w=4
+l=0.15, gate at VDDA) cannot pass 10 uA at ss_cold. The S/H input rose to
+1.35 to 1.5 V, beyond what the conveyor's PMOS output reaches, and the gain
+fell to 0.05 (scratch, conveyor bench with the S/H). The conveyor benches
+load the output with the memory through its cascode and leave the switch out.
+The switch is to be fixed with the S/H's bootstrapped drive.
+
+3 Tools
+=======
+
+3.1 numpy and signoff
+---------------------
+
+A pip install that pinned numpy 2.2.6 removed numpy 2.4.6 from
+``/opt/eda/lib/python3.11/site-packages``, which python3 sees through a
+``.pth`` file and which signoff imports. signoff then stopped at start-up.
+numpy 2.4.6 was reinstalled there, and requirements.txt pins the same
+version so that pip leaves it alone.

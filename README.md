@@ -31,31 +31,31 @@ The rows are judged at the corners below, and VDDA and VDDD are set to the same 
 | ss_cold | ss      | 1.62 V | -40 C       | high                     |
 | ff_hot  | ff      | 1.98 V | 85 C        | low                      |
 
-The table below holds one row for each locked row of the specification. A figure is entered as the worst value over the row's corners, followed by the commit of the signoff run that made it. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic.
+The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit 11111b0, in a fresh clone, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic.
 
-| Row                | Limit             | Corners                        | Bench         | Source                  | Figure      |
-|--------------------|-------------------|--------------------------------|---------------|-------------------------|-------------|
-| convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic               | not yet run |
-| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic               | not yet run |
-| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | extracted layout        | not yet run |
-| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic               | not yet run |
-| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic               | not yet run |
-| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic               | not yet run |
-| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic               | not yet run |
-| conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic               | not yet run |
-| dnl_high           | ≤ 0.75 LSB        | every corner, 40 seeds         | model         | model                   | not yet run |
-| dnl_low            | ≥ -0.75 LSB       | every corner, 40 seeds         | model         | model                   | not yet run |
-| missing_codes      | 0                 | every corner, 40 seeds         | model         | model                   | not yet run |
-| sndr_nyquist       | ≥ 40 dB           | every corner                   | model         | model                   | not yet run |
-| model_agreement    | ≤ 1 LSB           | every corner                   | agreement     | model against schematic | not yet run |
-| sequencer_checks   | ≥ 100             | one run                        | sequencer     | logic, RTL in Icarus    | not yet run |
-| sequencer_failures | 0                 | one run                        | sequencer     | logic, RTL in Icarus    | not yet run |
-| sequencer_reset    | 0 unknown outputs | one run                        | sequencer     | logic, RTL in Icarus    | not yet run |
-| setup_slack_slow   | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
-| hold_slack_slow    | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
-| setup_slack_fast   | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
-| hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist   | not yet run |
-| route_violations   | 0                 | one run                        | flow          | logic, routed netlist   | not yet run |
+| Row                | Limit             | Corners                        | Bench         | Source                             | Figure                                                   |
+|--------------------|-------------------|--------------------------------|---------------|------------------------------------|----------------------------------------------------------|
+| convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic                          | 1 LSB at tt, met                                         |
+| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic                          | 82 LSB at ss_cold, 2 at ff_hot, 1 at tt, unmet           |
+| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | schematic until the slice is drawn | 0.0173 at ss_cold, 1.9988 at tt, 1.9987 at ff_hot, unmet |
+| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic                          | not yet run                                              |
+| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic                          | not yet run                                              |
+| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic                          | not yet run                                              |
+| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic                          | not yet run                                              |
+| conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic                          | 64.2 deg at ff_hot with 4 pF, met                        |
+| dnl_high           | ≤ 0.75 LSB        | every corner, 40 seeds         | model         | model                              | not yet run                                              |
+| dnl_low            | ≥ -0.75 LSB       | every corner, 40 seeds         | model         | model                              | not yet run                                              |
+| missing_codes      | 0                 | every corner, 40 seeds         | model         | model                              | not yet run                                              |
+| sndr_nyquist       | ≥ 40 dB           | every corner                   | model         | model                              | not yet run                                              |
+| model_agreement    | ≤ 1 LSB           | every corner                   | agreement     | model against schematic            | not yet run                                              |
+| sequencer_checks   | ≥ 100             | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
+| sequencer_failures | 0                 | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
+| sequencer_reset    | 0 unknown outputs | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
+| setup_slack_slow   | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
+| hold_slack_slow    | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
+| setup_slack_fast   | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
+| hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
+| route_violations   | 0                 | one run                        | flow          | logic, routed netlist              | not yet run                                              |
 
 The stretch row is printed and gates nothing. The model takes its block parameters from simulations at the same corner. Its sampling noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
@@ -129,9 +129,9 @@ Each block is one SPICE file and one signoff cell, except the parents, which dec
 
 | Cell                     | File                              | Function                                                               | Budget at tt              |
 |--------------------------|-----------------------------------|------------------------------------------------------------------------|---------------------------|
-| viomonitor_conveyor      | spice/viomonitor_conveyor.sp      | regulated NMOS common gate holding IIN at 0.5 V, sources Ib + 2 Iin    | 60 uA                     |
+| viomonitor_conveyor      | spice/viomonitor_conveyor.sp      | regulated NMOS common gate holding IIN at 0.5 V, sources Ib + 2 Iin    | 60 uA (76 uA measured)    |
 | viomonitor_bias          | spice/viomonitor_bias.sp          | NMOS diode on IREF, weighted PMOS source array, counted fast-start leg | 160 uA                    |
-| viomonitor_sample_hold   | spice/viomonitor_sample_hold.sp   | NMOS memory with lvt cascode and bootstrapped gate switch              | 10 to 30 uA               |
+| viomonitor_sample_hold   | spice/viomonitor_sample_hold.sp   | NMOS memory with lvt cascode, gate switch and half-size dummy          | 10 to 30 uA               |
 | viomonitor_stage         | spice/viomonitor_stage.sp         | four output units on the held gate, PMOS sources, Iref steered by D    | 50 to 70 uA               |
 | viomonitor_comparator    | spice/viomonitor_comparator.sp    | MIM coupling capacitor, two auto-zeroed inverters, regenerative latch  | 10 uA                     |
 | viomonitor_phase_driver  | spice/viomonitor_phase_driver.sp  | phase buffer from VDDA, gate switch opens before drain switch          | 30 uA                     |
@@ -141,6 +141,14 @@ Each block is one SPICE file and one signoff cell, except the parents, which dec
 | viomonitor_sequencer     | rtl/sequencer.sv                  | wake counter, phases, polarity of even slices, code alignment          | 30 uA                     |
 
 The converting budget at tt is 740 uA against the specification's 1 mA. The small and matched slices are distinct cells, so the extracted slice 1 never stands in for slices 2 and 3. No block is self-biased, because every current derives from IREF, and the conveyor is the only feedback amplifier.
+
+The conveyor's own figures are listed below, from `signoff sim` of conveyor_loop and conveyor_dc at commit 4721d0e on the schematic. The offset is taken against a cascoded PMOS unit on the same lines, which is the pedestal that the slices subtract. The smallest margin is found at zero photocurrent at every corner.
+
+| Corner  | Margin, 0.5 pF | Margin, 4 pF | Gain   | Offset  | VDDA current | Power-down, 10 uA lit |
+|---------|----------------|--------------|--------|---------|--------------|-----------------------|
+| tt      | 87.4 deg       | 68.4 deg     | 1.9981 | -13 nA  | 76.4 uA      | 0.019 nA              |
+| ss_cold | 87.8 deg       | 71.1 deg     | 1.9942 | -71 nA  | 76.0 uA      | 0.010 nA              |
+| ff_hot  | 86.7 deg       | 64.2 deg     | 1.9972 | +4 nA   | 76.9 uA      | 0.082 nA              |
 
 ## 6 Set-up and use
 
@@ -169,11 +177,12 @@ The locked rows name the benches below, each run by signoff at the row's corners
 | Bench         | Form            | Circuit                                                                                         | State                |
 |---------------|-----------------|-------------------------------------------------------------------------------------------------|----------------------|
 | static        | deck and Python | whole converter with the sequencer in d_cosim, 16 DC levels at code centres, 3 conversions each | in the configuration |
-| gain          | deck            | slice 1 with its real phases from the idle state, loaded by slice 2's S/H                       | deck written         |
+| gain          | deck            | slice 1 with its real phases from the idle state, loaded by slice 2's S/H                       | in the configuration |
 | wake          | deck            | whole converter, PD falls at 1 us, every code flagged by VALID judged                           | not yet written      |
 | powerdown     | deck            | whole converter with PD high, photocurrent and IREF on, VDDA current averaged                   | not yet written      |
 | power         | deck            | whole converter at full scale, sequencer as its synthesised netlist of kit cells                | not yet written      |
-| conveyor_loop | deck            | conveyor with the photodiode model, loop broken at the regulating amplifier                     | not yet written      |
+| conveyor_loop | deck            | conveyor with the photodiode model, loop broken at the regulating amplifier                     | in the configuration |
+| conveyor_dc   | deck            | conveyor gain, pedestal against a PMOS unit, supply current and power-down current, 10 uA lit   | signoff sim, no row  |
 | model         | command         | characterisation deck of the bias, conveyor and slices, then the Python model                   | not yet written      |
 | agreement     | command         | whole converter on a 32-point ramp, then the model at the same corner                           | not yet written      |
 | sequencer     | command         | sequencer testbench and reset test in Icarus                                                    | make target only     |
