@@ -7,8 +7,9 @@ viomonitor design notes
 =======================
 
 Each note gives a failure met while building the converter, its cause and
-its fix. Figures name the run that made them. Runs marked scratch were made
-in a copy of the project outside the repository and are not benches.
+its fix. Figures name the run that made them, and every figure here comes
+from the schematic. Runs marked scratch were made in a copy of the project
+outside the repository and are not benches.
 
 1 Whole converter
 =================
@@ -79,6 +80,9 @@ was not isolated.
 
 2.1 Conveyor
 ------------
+
+The figures below come from scratch runs of ``conveyor_dc`` and
+``conveyor_loop`` at tt and ss_cold while the conveyor was being sized.
 
 * Mirror cascodes on vcn cost gain. The standing sink's drain sits at IIN
   while the diode's drain sat at the vcn cascode source, up to 0.14 V away,

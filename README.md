@@ -107,7 +107,7 @@ PD high resets every register of the sequencer at once. Its falling edge passes 
 | first settled sampling instant                         | 48                  | 3.0 us             |
 | first VALID                                            | 101                 | 6.31 us            |
 
-The counter starts at tick (16 - SETTLE_TICKS mod 16) mod 16, which is tick 0 here, so the end of a tick 15 falls exactly SETTLE_TICKS ticks after release. The phases run from the release edge, so the pipeline flushes while the bias settles. The six code presentations that come before the first settled sample reaches the output are dropped, with VALID low and CODE left at 0. From the fall of PD the first valid code comes 102 to 103 ticks later, 6.38 to 6.44 us, against the specification's 10 us. The stretch goal of 5 us needs SETTLE_TICKS of 24 or less.
+The counter starts at tick (16 - SETTLE_TICKS mod 16) mod 16, which is tick 0 here, so the end of a tick 15 falls exactly SETTLE_TICKS ticks after release. The phases run from the release edge, so the pipeline flushes while the bias settles. The six code presentations that come before the first settled sample reaches the output are dropped, with VALID low and CODE left at 0. Counted from the RTL, and checked tick by tick by the sequencer testbench, the first valid code comes 102 to 103 ticks after the fall of PD, 6.38 to 6.44 us, against the specification's 10 us. The stretch goal of 5 us needs SETTLE_TICKS of 24 or less.
 
 A PD pulse of any length, even shorter than a tick, restarts the whole sequence.
 
