@@ -1,0 +1,80 @@
+* viomonitor bias line settling after power-down release
+* ----------------------------------------------------------------------------
+* bias_settling.sp    bias lines loaded by the whole converter
+* ----------------------------------------------------------------------------
+.include $ROOT/spice/viomonitor_slice.sp
+.include $ROOT/spice/viomonitor_slice_matched.sp
+.include $ROOT/spice/viomonitor_adc.sp
+
+.param vdd=1.8 vddd=1.8 cpd=2p
+
+* ----------------------------------------------------------------------------
+* supplies and phases
+* ----------------------------------------------------------------------------
+* pd_analog falls at 1 us and boost is high for the sequencer's 16 ticks. The
+* slices stay idle with their nodes clamped, so the lines see every gate of
+* the converter but no phase kicks.
+Vdda   vdda  0  {vdd}
+Vpd    pds   0  pwl(0 {vddd} 1u {vddd} 1.0002u 0)
+Rpd    pds   pd_analog 50
+Vbst   bsts  0  pwl(0 0 1u 0 1.0002u {vddd} 2u {vddd} 2.0002u 0)
+Rbst   bsts  boost 50
+Rlow   low   0    50
+Vlow   low   0    0
+
+* ----------------------------------------------------------------------------
+* reference and photodiode
+* ----------------------------------------------------------------------------
+Iref   vdda  iref 10u
+Rref   vdda  iref 10meg
+Cref   iref  0    1p
+Ipd    iin   0    5u
+Cpd    iin   0    {cpd}
+Rdark  iin   0    1g
+
+XADC   iin iref pd_analog boost low low low low low
++      d1 d2 d3 d4 d5 d6 d7 vdda 0 viomonitor_adc
+
+* ----------------------------------------------------------------------------
+* line copies
+* ----------------------------------------------------------------------------
+* One PMOS unit with its share of a stage cascode, and one NMOS unit with the
+* S/H cascode, each into a fixed 0.9 V, read what a slice draws from the lines.
+Vpm    pm    0    0.9
+XPU    pu    xadc.vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUC   pm    xadc.vcp pu   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+Vnm    nm    0    0.9
+XNU    nu    iref 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XNUC   nm    xadc.vcn nu   0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+.control
+set num_threads=1
+option method=gear
+save i(vpm) i(vnm)
+tran 5n 12u
+
+* The first sampling instant ends the 48-tick count, 3 us after release, at
+* 4 us. The final value is the average of the last 2 us.
+meas tran ip_final avg i(vpm) from=10u to=12u
+meas tran in_final avg i(vnm) from=10u to=12u
+meas tran ip_count avg i(vpm) from=3.99u to=4.01u
+meas tran in_count avg i(vnm) from=3.99u to=4.01u
+let error_p = abs(ip_count / ip_final - 1) * 100
+let error_n = abs(in_count / in_final - 1) * 100
+let error_max = max(error_p, error_n)
+
+* last exit from the 0.05% band
+let band_p = abs(i(vpm) / ip_final - 1) * 100
+let band_n = abs(i(vnm) / in_final - 1) * 100
+meas tran exit_p when band_p=0.05 fall=last
+meas tran exit_n when band_n=0.05 fall=last
+let settle_us = (max(exit_p, exit_n) - 1u) * 1e6
+
+let ip_ua = ip_final * 1e6
+let in_ua = -in_final * 1e6
+echo "pmos_copy_ua = $&ip_ua"
+echo "nmos_copy_ua = $&in_ua"
+echo "line_error_pct = $&error_max"
+echo "settle_us = $&settle_us"
+.endc
+.end
