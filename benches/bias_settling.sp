@@ -44,7 +44,7 @@ Vpm    pm    0    0.9
 XPU    pu    xadc.vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPUC   pm    xadc.vcp pu   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 Vnm    nm    0    0.9
-XNU    nu    iref 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XNU    nu    iref 0    0    sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNUC   nm    xadc.vcn nu   0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .control

@@ -104,12 +104,32 @@ The figures below come from scratch runs of ``conveyor_dc`` and
 2.2 Bias copies at the corners
 ------------------------------
 
-The vcp line leaves every PMOS unit close to triode. In a scratch ``op`` of
-the bias, a unit with a density-matched cascode carries 0.29% above the pin
-current at tt, 2.7% below it at ss_cold and 0.98% above it at ff_hot, and its
-Vds exceeds Vdsat by only 15 mV at ss_cold. The vcp generator's sink XNC and
-the NMOS copies under vbp run with their drains near 0.2 V at ss_cold, out
-of saturation. This is not fixed yet and is carried with the corner work.
+At ss_cold the PMOS line copies ran 2.9% below the IREF pin current, and
+0.93% above it at ff_hot (scratch ``op`` of the bias with a unit and cascode
+copy into 0.9 V, at commit 8315f1d). Two faults caused it.
+
+* The NMOS sinks that feed the vbp diode have their drains at vbp, which is
+  only 0.23 V at ss_cold. At W=4 L=4 their Vdsat was 0.20 V, so they sat in
+  the knee and carried 3.3% less than the reference diode.
+* The vcp replica's sink XNC had 0.12 V across it at ss_cold and was in
+  triode, so vcp sat too high and the diode units and their copies had 20 mV
+  less Vds than Vdsat.
+
+The IREF line feeds nothing outside the bias block, so its devices were made
+W=16 L=8, which lowers Vdsat to 0.15 V, and the vcp replica was narrowed to
+W=0.42 L=1, which puts vcp at 40 mV at ss_cold and 160 mV at ff_hot. The same
+scratch ``op`` then gives +0.13% at tt, -1.16% at ss_cold and +0.55% at
+ff_hot. ``bias_settling`` (signoff sim, schematic) reads copies of 9.97 uA
+against an NMOS copy of 10.09 uA at ss_cold, and the lines still settle
+within 0.05% 1.58 us after release. The conveyor's loop margins did not
+change (64.3 degrees worst, ff_hot with 4 pF).
+
+The rest of the error at ss_cold comes from the sinks' drains, at 0.23 V
+against the reference diode's 0.41 V. A cascode on the sinks would need vbp
+above about 0.3 V, and vbp is set by the PMOS threshold at -40 C. At ss_cold
+the copies have a window of only about 40 mV for vcp, between the unit's
+saturation and the cascode's with the residue node at 1.1 V. This is kept as
+a listed error (bias_copies).
 
 2.3 S/H drain switch at ss_cold
 -------------------------------
