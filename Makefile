@@ -11,10 +11,12 @@ BUILD    := build
 
 SEQ_RTL  := rtl/sequencer.sv
 SEQ_TOP  := viomonitor_sequencer
+YOSYS    ?= yosys
+KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sequencer sequencer-test convert test clean
+.PHONY: sequencer sequencer-cells sequencer-test convert test clean
 
 # ---------------------------------------------------------------------------
 # Python packages
@@ -32,6 +34,18 @@ sequencer: $(BUILD)/sequencer.vvp
 
 $(BUILD)/sequencer.vvp: $(SEQ_RTL) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s $(SEQ_TOP) -o $@ $(SEQ_RTL)
+
+# The power bench simulates the synthesised sequencer as the kit's cells at
+# transistor level on VDDD.
+sequencer-cells: $(BUILD)/sequencer_cells.sp
+
+$(BUILD)/sequencer_cells.json: $(SEQ_RTL) flow/sequencer_cells.tcl | $(BUILD)
+	@test -n "$(PDK_ROOT)" || { echo "sequencer-cells: PDK_ROOT is not set"; exit 1; }
+	OUT=$@ $(YOSYS) -q -l $(BUILD)/sequencer_cells.log -c flow/sequencer_cells.tcl > /dev/null
+
+$(BUILD)/sequencer_cells.sp: $(BUILD)/sequencer_cells.json viomonitor/cell_netlist.py
+	@test -n "$(PDK_ROOT)" || { echo "sequencer-cells: PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) -m viomonitor.cell_netlist $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
 $(BUILD)/sequencer_tb.vvp: $(SEQ_RTL) verification/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s sequencer_tb -o $@ $^
@@ -71,7 +85,7 @@ convert: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
 # Every step runs after a failed one, so one log shows them all. pytest exits
 # 5 when it collects no test, and that counts as a failure like any non-zero
 # exit. SIGNOFF OPEN exits 0 and passes, FAIL and ERROR do not.
-test: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
+test: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp $(BUILD)/sequencer_cells.sp
 	@set -o pipefail; passed=0; failed=0; \
 	echo "test: pytest"; \
 	if $(PYTHON) -m pytest -q tests; then passed=$$((passed+1)); \
