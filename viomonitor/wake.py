@@ -132,23 +132,24 @@ def main(argv: list[str] | None = None) -> int:
             lsb=options.lsb_na * 1e-9,
         )
     except RecordError as error:
-        print(f"wake: {error}", file=sys.stderr)
+        print(f"wake error: {error}", file=sys.stderr)
         return 1
 
     # report
     print(f"release at {result.release * 1e6:.4f} us")
-    print(f"{'time_us':>9}  {'input_na':>9}  {'ideal':>5}  {'code':>4}  {'error':>5}")
+    print(f"{'time_us':>9}  {'input_na':>9}  {'ideal':>5}  {'code':>4}  {'diff':>4}")
     for conversion in result.conversions:
         print(
             f"{conversion.valid_time * 1e6:>9.4f}  {conversion.current * 1e9:>9.2f}  "
-            f"{conversion.ideal:>5}  {conversion.code:>4}  {conversion.error:>5}"
+            f"{conversion.ideal:>5}  {conversion.code:>4}  {conversion.error:>4}"
         )
 
     # A wrong code voids the wake time, because the converter is not awake.
+    # signoff quotes the first log line that holds the word error.
     if result.wrong:
         first = result.wrong[0]
         print(
-            f"wake: code {first.code} at {first.valid_time * 1e6:.4f} us is {first.error} from ideal {first.ideal}, "
+            f"wake error: code {first.code} at {first.valid_time * 1e6:.4f} us is {first.error} from ideal {first.ideal}, "
             f"more than {result.tolerance}",
             file=sys.stderr,
         )
