@@ -1,36 +1,49 @@
 * ----------------------------------------------------------------------------
-* viomonitor_comparator.sp    auto-zeroed inverter comparator and latch
+* viomonitor_comparator.sp    auto-zeroed two-stage comparator and latch
 * ----------------------------------------------------------------------------
-.subckt viomonitor_comparator res d db cmp cmpb az vdda vss
+.subckt viomonitor_comparator res d db cmp cmpb az vbp vcp vdda vss
 
-* coupling capacitor
-* 50 fF keeps the inverter's gate small against the residue node
-XC1    res   a1   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* first stage
+* The load is a quarter of a bias unit (2.5 uA) behind a cascode at the copies'
+* density, so the stage draws a set current at every corner. An auto-zeroed
+* CMOS inverter starves at ss_cold, where its two Vgs add up to VDDA.
+* The lvt input auto-zeroes near 0.5 V, which leaves the az switch 1 V of drive.
+XC1    res   a1   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XP1    p1    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1C   b1    vcp  p1   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1    b1    a1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1    a1    az   b1   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA1D   a1    azb  a1   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* first inverter, auto-zeroed outside compare
-* az opens a few ns after the clamp, so the clamp's charge is zeroed out, and
-* closes a few ns after the latch
-* L=1 holds the auto-zero current near 3 uA for a gain of about 20
-XP1    b1    a1   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN1    b1    a1   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XA1    a1    az    b1  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* second inverter
+* second stage
 XC2    b1    a2   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XP2    b2    a2   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN2    b2    a2   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XA2    a2    az    b2  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2    p2    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2C   b2    vcp  p2   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2    b2    a2   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2    a2    az   b2   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA2D   a2    azb  a2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dummy drive
+XZP    azb   az   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XZN    azb   az   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* buffer
+* A copy of the second stage's transistors on b2 trips exactly at b2's auto-zero
+* level, and takes the latch's kickback away from the auto-zeroed nodes.
+XP3    p3    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3C   b3    vcp  p3   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3    b3    b2   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch
 * Transparent during compare, regenerative once cmp falls. A falling residue
-* node (node current below zero) leaves b2 low, which is D = 1.
-XT1N   b2    cmp  l1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1P   b2    cmpb l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL1P   d     l1   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL1N   d     l1   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2P   db    d    vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL2N   db    d    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2N   db    cmpb l1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2P   db    cmp  l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* node (node current below zero) leaves b3 high, which is D = 1.
+XT1N   b3    cmp  l1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT1P   b3    cmpb l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL1P   db    l1   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL1N   db    l1   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2P   d     db   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2N   d     db   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2N   d     cmpb l1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2P   d     cmp  l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends viomonitor_comparator

@@ -5,7 +5,7 @@
 
 XSH    in    g    smp  smpb drn vcn vdda vss viomonitor_sample_hold wu=4 lu=4
 XST    g     res  d    db   cmps xfr xfrb vbp vcp vcn vdda vss viomonitor_stage wu=4 lu=4
-XCMP   res   d    db   cmp  cmpb az   vdda vss viomonitor_comparator
+XCMP   res   d    db   cmp  cmpb az   vbp  vcp  vdda vss viomonitor_comparator
 
 * estimated wire loads
 Cwg    g     vss  10f

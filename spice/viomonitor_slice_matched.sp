@@ -5,7 +5,7 @@
 
 XSH    in    g    smp  smpb drn vcn vdda vss viomonitor_sample_hold wu=8 lu=8
 XST    g     res  d    db   cmps xfr xfrb vbp vcp vcn vdda vss viomonitor_stage wu=8 lu=8
-XCMP   res   d    db   cmp  cmpb az   vdda vss viomonitor_comparator
+XCMP   res   d    db   cmp  cmpb az   vbp  vcp  vdda vss viomonitor_comparator
 
 * estimated wire loads
 Cwg    g     vss  20f

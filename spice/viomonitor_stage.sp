@@ -45,19 +45,37 @@ XGRDN  grd   roff vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as
 
 * clamp to the dump diode
 * Outside compare and transfer the residue node is tied to the dump, which then sinks
-* Ib + Ra + Rb - 2x (10 to 50 uA), so the node never rails and the held gate sees no kick.
-* Four units keep the dump near the 0.75 to 0.9 V of an S/H input at 50 uA.
-XCL    res   clamp dump vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ib + Ra + Rb - 2x (10 to 50 uA). Two units put the dump at 0.9 V for 30 uA, the
+* middle of the window in which the sources and output units stay saturated.
+* The dump sits near 1 V for 50 uA, where an nfet switch has little drive at
+* ss_cold, so the clamp is a transmission gate. Half-size dummies take back most
+* of its charge when it opens.
+XCL    res   clamp  dump vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLP   res   clampb dump vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLD   res   clampb res  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLPD  res   clamp  res  vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDD1   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDD3   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDD4   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* clamp = NOR(cmps, xfr)
+* swing limiter
+* Active outside transfer. Each device conducts from the dump only once the node
+* has left it by some 0.3 V, and takes up to 20 uA before the node reaches the
+* saturation edge of the device it guards. The lvt catch shares vcn with XOC, so
+* it tracks XOC's edge. The short pfet on vcp tracks XPAC's edge, 60 mV below it.
+XLN    dump  gl   res  vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.6 as=18.6 pd=128.6 ps=128.6
+XLP    dump  gid  res  vdda sky130_fd_pr__pfet_01v8     w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* gl = vcn outside transfer, vss during transfer
+XGLP   gl    xfr  vcn  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGLN   gl    xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* clamp = NOR(cmps, xfr), clampb its complement
 XCP1   cl1   cmps vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCP2   clamp xfr  cl1  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCN1   clamp cmps vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCN2   clamp xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCP3   clampb clamp vdda vdda sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCN3   clampb clamp vss  vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ron = NOR(db, xfrb), roff its complement
 XRP1   rl1   db   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
