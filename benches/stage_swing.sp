@@ -1,0 +1,134 @@
+* viomonitor stage swing during compare
+* ----------------------------------------------------------------------------
+* stage_swing.sp    residue swing and vbp disturbance at x = 0 and 20 uA
+* ----------------------------------------------------------------------------
+.include $ROOT/spice/viomonitor_sample_hold.sp
+.include $ROOT/spice/viomonitor_stage.sp
+
+.param vdd=1.8 vddd=1.8 x=0
+
+Vdda   vdda  0  {vdd}
+
+* ----------------------------------------------------------------------------
+* reference and bias
+* ----------------------------------------------------------------------------
+Iref   vdda  iref 10u
+Rref   vdda  iref 10meg
+Cref   iref  0    1p
+XDPD   0     pdn  pdb  pds  pdsb  pdl   vdda 0 viomonitor_phase_driver
+XDBO   0     bst  bstb bsts bstsb bstl  vdda 0 viomonitor_phase_driver
+XBIAS  iref  vbp  vcp  vcn  pdn pdb bst vdda 0 viomonitor_bias
+
+* ----------------------------------------------------------------------------
+* phases
+* ----------------------------------------------------------------------------
+* The S/H tracks for six ticks and holds from 375 ns. Tick 0 of the slice is
+* 375 to 437.5 ns, compare 437.5 to 500 ns and transfer 500 to 875 ns. The
+* sampling instant is 14 ticks after compare ends, at 1375 ns.
+Vsmp   smpin 0  pwl(0 {vdd} 375n {vdd} 375.2n 0)
+Vcmp   cmpin 0  pwl(0 0 437.5n 0 437.7n {vdd} 500n {vdd} 500.2n 0)
+Vxfr   xfrin 0  pwl(0 0 500n 0 500.2n {vdd} 875n {vdd} 875.2n 0)
+XDSH   smpin smp  smpb drn  drnb  smpl  vdda 0 viomonitor_phase_driver
+XDCO   cmpin cmp  cmpb cmps cmpsb az    vdda 0 viomonitor_phase_driver
+XDTO   xfrin xfr  xfrb xfrs xfrsb xfrl  vdda 0 viomonitor_phase_driver
+
+* ----------------------------------------------------------------------------
+* slice under test
+* ----------------------------------------------------------------------------
+* S/H, stage and comparator as in a slice, the next slice's S/H sampling the
+* transfer, and the slice and converter wire loads.
+Iin    0     in   {10u + x}
+Rin    in    0    10meg
+XSH    in    g    smp  smpb drn vcn vdda 0 viomonitor_sample_hold wu=4 lu=4
+XST    g     res  d    db   cmps xfr xfrb vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
+XCMP   res   d    db   cmp  cmpb az vbp vcp vdda 0 viomonitor_comparator
+XNX    res   gn   xfr  xfrb xfrs vcn vdda 0 viomonitor_sample_hold wu=8 lu=8
+Cwg    g     0    10f
+Cwres  res   0    15f
+Cwr    res   0    30f
+Cwd    d     0    5f
+Cwdb   db    0    5f
+
+* ----------------------------------------------------------------------------
+* vbp load
+* ----------------------------------------------------------------------------
+* The other six slices' stages and comparators, idle with their nodes clamped,
+* carry the rest of the converter's PMOS gates on vbp and vcp.
+XI1    0 ri1 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+XI2    0 ri2 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+XI3    0 ri3 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+XI4    0 ri4 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+XI5    0 ri5 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+XI6    0 ri6 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+XIC1   ri1 di1 dbi1 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
+XIC2   ri2 di2 dbi2 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
+XIC3   ri3 di3 dbi3 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
+XIC4   ri4 di4 dbi4 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
+XIC5   ri5 di5 dbi5 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
+XIC6   ri6 di6 dbi6 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
+Cwvbp  vbp   0    200f
+Cwvcp  vcp   0    200f
+Cwvcn  vcn   0    200f
+
+.control
+set num_threads=1
+save v(res) v(vbp) v(g) v(d) v(vdda)
+
+* x = 0: the node gains 20 uA during compare
+alterparam x = 0
+reset
+tran 0.1n 1400n
+meas tran clamp  find v(res) at=436n
+meas tran high   max  v(res) from=438n to=500n
+meas tran low    min  v(res) from=438n to=500n
+meas tran vbpa   find v(vbp) at=1375n
+meas tran vbpr   find v(vbp) at=436n
+meas tran vbplo  min  v(vbp) from=438n to=875n
+meas tran vbphi  max  v(vbp) from=438n to=875n
+meas tran da     find v(d)   at=510n
+let up = high - clamp
+let down = clamp - low
+let swinga = (up gt down) * up + (up le down) * down
+echo "x of 0: clamped at $&clamp V, compare from $&low to $&high V, D at $&da V"
+echo "x of 0: vbp from $&vbplo to $&vbphi V during compare and transfer, $&vbpr V before"
+set swing_first = $&swinga
+let wrong = da gt 0.5 * v(vdda)[0]
+set wrong_first = $&wrong
+
+* vbp is kept against a level from this run, so that the string copy to the
+* next run keeps the microvolts
+set vbp_level = $&vbpr
+let vbpa = 1e6 * (vbpa - $vbp_level)
+set vbp_first = $&vbpa
+
+* x = 20 uA: the node loses 20 uA during compare
+alterparam x = 20u
+reset
+tran 0.1n 1400n
+meas tran clamp  find v(res) at=436n
+meas tran high   max  v(res) from=438n to=500n
+meas tran low    min  v(res) from=438n to=500n
+meas tran vbpb   find v(vbp) at=1375n
+meas tran db     find v(d)   at=510n
+let up = high - clamp
+let down = clamp - low
+let swingb = (up gt down) * up + (up le down) * down
+echo "x of 20 uA: clamped at $&clamp V, compare from $&low to $&high V, D at $&db V"
+
+let swinga = $swing_first
+let vbpa = $vbp_first
+let vbpb = 1e6 * (vbpb - $vbp_level)
+let swing_mv = 1000 * ((swinga gt swingb) * swinga + (swinga le swingb) * swingb)
+let vbp_disturbance_uv = abs(vbpa - vbpb)
+
+* Without the right decisions the held codes were not reached, and no figure is
+* printed
+let wrong = $wrong_first + (db lt 0.5 * v(vdda)[0])
+if wrong eq 0
+  echo "swing_mv = $&swing_mv"
+  echo "vbp_disturbance_uv = $&vbp_disturbance_uv"
+else
+  echo "the S/H did not hold both codes, so the run gives no figures"
+end
+.endc
+.end
