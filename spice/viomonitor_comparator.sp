@@ -4,10 +4,12 @@
 .subckt viomonitor_comparator res d db cmp cmpb az vbp vcp vdda vss
 
 * first stage
-* The load is a quarter of a bias unit (2.5 uA) behind a cascode at the copies'
-* density, so the stage draws a set current at every corner. An auto-zeroed
-* CMOS inverter starves at ss_cold, where its two Vgs add up to VDDA.
-* The lvt input auto-zeroes near 0.5 V, which leaves the az switch 1 V of drive.
+* The load is a quarter of a bias unit behind a cascode at the copies' density,
+* so each stage draws about 3 uA at every corner. An auto-zeroed CMOS inverter
+* starves at ss_cold, where its two Vgs add up to VDDA. The lvt input auto-zeroes
+* near 0.65 V, which leaves the az switch about 1 V of drive.
+* The a1 dummy is sized from simulation, because the switch's charge does not
+* split evenly between a1 and the driven b1.
 XC1    res   a1   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XP1    p1    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1C   b1    vcp  p1   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
