@@ -62,14 +62,14 @@ XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 * current while the node sits at the dump level. Each conducts 20 nA only some
 * 0.3 V away from it. The lvt catch shares vcn with XOC and the short pfet shares
 * vcp with XPAC, so both follow the edges they guard. XLP holds the node 30 to
-* 50 mV inside XPAC's edge, but XLN lets it reach 5 to 35 mV past XOC's edge
-* at tt and ss_cold.
-XLN    dump  gl   res  vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.6 as=18.6 pd=128.6 ps=128.6
+* 50 mV inside XPAC's edge. XLN holds it just inside XOC's edge at tt, but lets
+* it reach 10 to 30 mV past that edge at ss_cold.
+XLN    dump  gl   res  vss  sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.8 as=27.8 pd=192.6 ps=192.6
 XLP    dump  gid  res  vdda sky130_fd_pr__pfet_01v8     w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * gl = vcn outside transfer, vss during transfer
 * XLN's gate is held by a local capacitor, because the node's fall would
-* otherwise pull it and vcn down through its 60 fF of gate capacitance.
+* otherwise pull it and vcn down through its 90 fF of gate capacitance.
 XCGL   gl    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XGLP   gl    xfr  vcn  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGLN   gl    xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
