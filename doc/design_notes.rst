@@ -141,6 +141,47 @@ fell to 0.05 (scratch, conveyor bench with the S/H). The conveyor benches
 load the output with the memory through its cascode and leave the switch out.
 The switch is to be fixed with the S/H's bootstrapped drive.
 
+2.4 Comparator at ss_cold
+-------------------------
+
+The auto-zeroed CMOS inverters drew 26 nA at ss_cold, because their two
+gate-source voltages add up to VDDA (R16). Each gain stage is now an lvt
+common-source device with a cascoded PMOS load on vbp and vcp, about 3 uA a
+stage, and ``comparator`` decides every one of its 12 cases at tt and
+ss_cold (signoff sim, schematic). Three failures were met on the way.
+
+* Kickback from the latch moved the second stage's auto-zeroed node and gave
+  a wrong decision at tt. A third stage, a copy of the second, now buffers
+  the latch.
+* A half-size dummy on the first auto-zero switch left a1 3 mV low against
+  about 3 mV of signal, because the channel charge does not split evenly. The
+  dummy is w=0.6, sized by simulation, which leaves about 1 mV.
+* In power-down the compare driver's late output holds az high, so the CMOS
+  inverters of the first cut sat at their trip point and drew 1.76 uA a
+  slice. ``powerdown`` read 12.4 uA at tt and 51.4 uA at ff_hot. With the
+  loads on vbp, which power-down pulls to VDDA, it reads 0.022 uA at tt,
+  0.0088 uA at ss_cold and 2.69 uA at ff_hot (signoff sim, schematic).
+
+2.5 Residue swing during compare
+--------------------------------
+
+During compare the residue node integrates up to 20 uA and railed within a
+nanosecond, which took the PMOS sources and cascodes out of saturation
+(R14). The stage now limits the node with two catches to the dump, an lvt
+NMOS gated from vcn and a short PMOS gated from vcp, which conduct only near
+the saturation edges of XOC and XPAC. The clamp is a transmission gate,
+because the NMOS clamp alone did not conduct at ss_cold for x = 0 and left
+the node at 1.52 V during tick 0. The dump is two units, so it sits near the
+middle of the saturation window.
+
+``stage_swing`` gives a swing of 203.65 mV at tt (signoff sim, schematic),
+against the row's 135 mV, which is the room at ss_cold. At tt XPAC and XOC
+stay saturated, 49 mV and 9 mV inside their edges. A catch set closer to the
+clamped level would conduct at balance and hide the 20 nA that the
+comparator must resolve, so the row is listed as unmet. The catches add
+about 150 fF and 1 uS to the node. The code-dependent vbp disturbance at the
+sampling instant is 0.4 uV at tt.
+
 3 Tools
 =======
 
