@@ -14,13 +14,22 @@ XM2    m     g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*w
 XMC    dn    vcn  m    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate switch and half-size dummy
-XSG    dn    smp  g    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSG    dn    sgg  g    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSD    g     smpb g    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * drain changeover
 * While holding, the cascode drain is tied to VDDA so the memory stays saturated
 * and its gate charge does not move.
-XSI    in    drn  dn   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSI    in    sgi  dn   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSH    dn    drn  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switch gate drives
+* Both switches sit near 1.04 V at ss_cold, so each gate is bootstrapped.
+* The gate switch's capacitor keeps its bottom plate until drn falls, so it
+* draws nothing from dn while that switch opens.
+XBG    sgg   g    smp  smpb drnb vdda vss viomonitor_bootstrap
+XBI    sgi   in   drn  drnb drnb vdda vss viomonitor_bootstrap
+XIP    drnb  drn  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN    drnb  drn  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends viomonitor_sample_hold
