@@ -34,11 +34,13 @@ XDA    trk   smpa smpba drna drnba lta vdda 0 viomonitor_phase_driver
 XDCA   trk   cla  clba  cls  clsb  clt vdda 0 viomonitor_phase_driver
 
 * line: previous residue node
-* A cascoded source of about 10 MOhm, 30 fF of wire and the previous stage's
+* The bench current reaches the line through a PMOS mirror, so the line can
+* never rise above VDDA. It carries 30 fF of wire and the previous stage's
 * devices on its residue node, held off here for their drain capacitance. The
 * clamp and dump of the previous stage hold the line while the S/H holds.
-Ila    vdda  la   pwl(0 10u 4.575u 10u 4.576u 30u 8.2u 30u 8.201u 10u)
-Rla    vdda  la   10meg
+XSDa   psa  psa  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOa   la   psa  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ila    psa  0    pwl(0 10u 4.575u 10u 4.576u 30u 8.2u 30u 8.201u 10u)
 Cwla   la    0    30f
 XOCA   la    0    0    0    sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPACA  la    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -64,8 +66,9 @@ Cwga   ga    0    10f
 XDB    trk   smpb2 smpbb drnb2 drnbb ltb vdda 0 viomonitor_phase_driver
 XDCB   trk   clb2 clbb  clsb2 clsbb clt2 vdda 0 viomonitor_phase_driver
 
-Ilb    vdda  lb   pwl(0 10u 4.575u 10u 4.576u 30u 8.2u 30u 8.201u 10u)
-Rlb    vdda  lb   10meg
+XSDb   psb  psb  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOb   lb   psb  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ilb    psb  0    pwl(0 10u 4.575u 10u 4.576u 30u 8.2u 30u 8.201u 10u)
 Cwlb   lb    0    30f
 XOCB   lb    0    0    0    sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPACB  lb    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

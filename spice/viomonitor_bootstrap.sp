@@ -10,14 +10,16 @@ XCT    bt    gate vdda bt   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as
 XCBT   bb    rst  vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * bottom plate to the switch source while on
-XBS    bb    gate src  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Minimum width, because half its channel charge lands on src when it opens
+XBS    bb    gate src  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * top plate to the switch gate
 * The pass device's own gate rides on the bottom plate while on, so it sees
-* VDDA and never the boosted level.
+* VDDA and never the boosted level. XPGH only holds pg there and is long, so
+* XPGP turns the pass device off before the pull-down drains the capacitor.
 XTP    gate  pg   bt   bt   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPGN   pg    on   bb   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPGH   pg    gate bb   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPGH   pg    gate bb   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPGP   pg    on   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPGK   pg    gate bt   bt   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
