@@ -37,7 +37,8 @@ XDCA   trk   cla  clba  cls  clsb  clt vdda 0 viomonitor_phase_driver
 * The bench current reaches the line through a PMOS mirror, so the line can
 * never rise above VDDA. It carries 30 fF of wire and the previous stage's
 * devices on its residue node, held off here for their drain capacitance. The
-* clamp and dump of the previous stage hold the line while the S/H holds.
+* transmission-gate clamp and two-unit dump of the previous stage hold the
+* line while the S/H holds.
 XSDa   psa  psa  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOa   la   psa  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ila    psa  0    pwl(0 10u 4.575u 10u 4.576u 30u 8.2u 30u 8.201u 10u)
@@ -46,12 +47,11 @@ XOCA   la    0    0    0    sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.
 XPACA  la    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPIRA  la    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XPRRA  la    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCCA   la    0    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLA   la    clba dpa  0    sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCCA   la    0    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCLA   la    clba dpa  0    sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLPA  la    cla  dpa  vdda sky130_fd_pr__pfet_01v8     w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDA1   dpa   dpa  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDA2   dpa   dpa  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDA3   dpa   dpa  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDA4   dpa   dpa  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The S/H supply is sensed alone, so its current while holding is the held current.
 Vina   la    ina  0
@@ -74,12 +74,11 @@ XOCB   lb    0    0    0    sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.
 XPACB  lb    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPIRB  lb    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XPRRB  lb    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCCB   lb    0    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCLB   lb    clbb dpb  0    sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCCB   lb    0    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCLB   lb    clbb dpb  0    sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLPB  lb    clb2  dpb  vdda sky130_fd_pr__pfet_01v8     w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDB1   dpb   dpb  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDB2   dpb   dpb  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDB3   dpb   dpb  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDB4   dpb   dpb  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 Vinb   lb    inb  0
 Vshb   vdda  vshb 0
@@ -97,6 +96,7 @@ option reltol=1e-4
 save i(vsha) i(vshb) i(vina) i(vinb) v(ga) v(ina) v(xsha.dn) v(xsha.sgg) v(xsha.sgi)
 +    v(xsha.xbg.bt) v(xsha.xbg.bb) v(xsha.xbg.pg) v(xsha.xbg.pdm)
 +    v(xsha.xbi.bt) v(xsha.xbi.bb) v(xsha.xbi.pg) v(xsha.xbi.pdm)
++    v(xsha.sgd) v(xsha.xbd.bt) v(xsha.xbd.bb) v(xsha.xbd.pg) v(xsha.xbd.pdm)
 +    v(smpa) v(smpba) v(drna) v(xsha.drnb) v(vdda)
 tran 0.1n 9.25u
 
@@ -240,6 +240,42 @@ let pair = vecmax(abs(v(xsha.xbi.bb) - v(xsha.drnb)))
 let stress = (stress + pair + abs(stress - pair)) / 2
 let bulk = vecmax(gg)
 let pair = vecmax(gi)
+let bulk = (bulk + pair + abs(bulk - pair)) / 2
+* dummy and its bootstrap
+let gd = v(xsha.sgd)
+let pair = vecmax(abs(v(xsha.xbd.bt) - v(vdda)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.pg) - v(xsha.xbd.bt)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.pg) - gd))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.pg) - v(xsha.xbd.bb)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.pg) - v(vdda)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.pg) - v(smpba)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(smpba) - v(xsha.xbd.bb)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(gd - v(xsha.xbd.bb)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(gd - v(xsha.xbd.pdm)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(gd - v(vdda)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(gd - v(ga)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.pdm) - v(vdda)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.pdm) - 0))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.bb) - 0))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.bb) - v(ina)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(abs(v(xsha.xbd.bb) - v(smpa)))
+let stress = (stress + pair + abs(stress - pair)) / 2
+let pair = vecmax(gd)
 let bulk = (bulk + pair + abs(bulk - pair)) / 2
 echo "stress_max_v = $&stress"
 echo "gate_bulk_max_v = $&bulk"

@@ -131,15 +131,30 @@ the copies have a window of only about 40 mV for vcp, between the unit's
 saturation and the cascode's with the residue node at 1.1 V. This is kept as
 a listed error (bias_copies).
 
-2.3 S/H drain switch at ss_cold
--------------------------------
+2.3 S/H switches at ss_cold
+---------------------------
 
 With the real S/H 1 as the conveyor's load, the drain switch (nfet w=4
-l=0.15, gate at VDDA) cannot pass 10 uA at ss_cold. The S/H input rose to
-1.35 to 1.5 V, beyond what the conveyor's PMOS output reaches, and the gain
-fell to 0.05 (scratch, conveyor bench with the S/H). The conveyor benches
-load the output with the memory through its cascode and leave the switch out.
-The switch is to be fixed with the S/H's bootstrapped drive.
+l=0.15, gate at VDDA) could not pass 10 uA at ss_cold. The S/H input rose to
+1.35 to 1.5 V and the gain fell to 0.05 (scratch). The gate switch had the
+same fault (R15), so every code read 42 at ss_cold and ``gain`` gave 0.0173.
+
+Both switches now take their gates from bootstraps (``viomonitor_bootstrap``)
+whose capacitors follow the input line, so each gate sits about 0.88 VDDA
+above the line while on. Following g instead put 2.5 times the charge
+injection on the held gate, and following dn lifted the gate towards twice
+VDDA at the start of tracking. The capacitors recharge whenever their switch
+is off, which includes power-down, and reach 99% of VDDA within 3.3 ns, so
+they add nothing to the wake-up count. The gate switch opens 3 to 5.6 ns
+before the drain switch (``sh_tracking``, schematic).
+
+With the half-size dummy still driven from smpb, the doubling gain fell to
+1.9911 at tt and 1.9906 at ff_hot (signoff sim ``gain``, schematic). The
+switch's channel holds charge for VDDA above the line, while the dummy's held
+charge for VDDA above VSS less g, so the part left on the held gate grew with
+the held current. The dummy is now bootstrapped from the same line, and
+``gain`` gives 1.9979 at tt, 1.9962 at ss_cold and 1.9957 at ff_hot (signoff
+sim, schematic, scratch clone at commit 31efcb4 with this change).
 
 2.4 Comparator at ss_cold
 -------------------------

@@ -47,7 +47,7 @@ whether that run exists in the project today.
      - NMOS memories and mirrors only, PMOS only as cascoded sources, residues
        alternate in polarity and even decisions are inverted.
      - static at ss_cold, slice operating-point listing
-     - listing not yet a row
+     - slice_op a row, met at tt, listed at ss_cold and ff_hot
    * - R3
      - A plain two-inverter comparator runs in weak inversion at ss_cold and
        needs about 0.3 uA for a clean decision.
@@ -55,14 +55,14 @@ whether that run exists in the project today.
      - MIM coupling, auto-zeroed inverters, clocked latch, clamped node during
        reset.
      - comparator bench at every corner
-     - bench exists, not a row
+     - built, comparator_resolution met at tt and ss_cold
    * - R4
      - Bias lines of 64 to 270 pF need 7 to 13 us to settle from the rails.
      - high
      - Weighted array, line diodes at five times a copy's current, counted
        fast-start leg, first sampling instant at the end of the settling count.
      - bias settling bench, wake at every corner
-     - not yet built
+     - built, bias_settling met at every corner
    * - R5
      - The DNL budget left out the pedestal weight of the mirror ratio and came
        to 0.81 to 1.05 LSB.
@@ -76,13 +76,13 @@ whether that run exists in the project today.
      - high
      - IIN shorted to VSS and the common-gate drain opened, IREF shunted.
      - powerdown with 10 uA lit and IREF driven
-     - conveyor built, powerdown bench not yet
+     - built, powerdown met at every corner
    * - R7
      - A wake bench at a low code passes with reference lines 5% low.
      - medium
      - Wake input at code 120.5 and every VALID code judged.
      - wake
-     - not yet built
+     - built, wake met at tt, no figure at ss_cold and ff_hot
    * - R8
      - The conveyor margin moves with photocurrent, 43 degrees at zero input
        against 61 at 10 uA.
@@ -96,7 +96,7 @@ whether that run exists in the project today.
      - low
      - The power bench runs the sequencer as kit cells at transistor level.
      - power
-     - not yet built
+     - built, power met at tt
    * - R10
      - CI would take 37 minutes on 8 cores.
      - medium
@@ -109,7 +109,7 @@ whether that run exists in the project today.
      - medium
      - Small fast cell in slice 1 and a tracking term in the model.
      - sndr_nyquist, S/H tracking bench
-     - not yet built
+     - S/H tracking bench built, model not yet
    * - R12
      - PMOS sources match poorly and need 2,000 to 3,500 um2 each for 0.07%.
      - high
@@ -131,21 +131,21 @@ whether that run exists in the project today.
      - Limited residue swing during compare, model references taken at the
        sampling instant.
      - stage swing bench, agreement
-     - not yet built
+     - stage swing limit built, swing row missed at tt, model not yet
    * - R15
      - The S/H gate switch passes 3.4 pA at ss_cold (simulated), so the memory
        gate stops short.
      - high
      - Bootstrapped gate drive within 1.98 V.
      - S/H tracking bench at tt and ss_cold, static at every corner
-     - not yet built
+     - built, sh_tracking and gain run at every row corner
    * - R16
      - An auto-zeroed CMOS inverter draws 25.7 nA at ss_cold (simulated), a
        55 ns time constant against a 62.5 ns tick.
      - high
      - Inverter current from PMOS sources on the bias lines.
      - comparator bench at tt and ss_cold
-     - not yet built
+     - built, comparator_resolution met at tt and ss_cold
    * - R17
      - A matched S/H falling from 30 to 10 uA ends 0.6 LSB high after 375 ns,
        so SNDR is near 39 dB.
@@ -153,14 +153,14 @@ whether that run exists in the project today.
      - Units sized for DNL and settling together, settling factor from steps in
        both directions, a step bench.
      - sndr_nyquist, step
-     - not yet built
+     - not yet built, step and model listed as pending
    * - R18
      - The model left the pedestal error shared by compare and transfer out of
        the decision, a false 0.16 LSB of mid-scale DNL.
      - medium
      - The node current u_k enters both the decision and the transfer.
      - a model test with one mirror error and zero mid-scale DNL
-     - not yet built
+     - not yet built, model listed as pending with this rule
 
 3 Cases that held
 =================

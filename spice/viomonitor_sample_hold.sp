@@ -15,7 +15,7 @@ XMC    dn    vcn  m    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 
 * gate switch and half-size dummy
 XSG    dn    sgg  g    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XSD    g     smpb g    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSD    g     sgd  g    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * drain changeover
 * While holding, the cascode drain is tied to VDDA so the memory stays saturated
@@ -31,6 +31,12 @@ XSH    dn    drn  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.
 * bottom plate is discharged only once drn falls, after that switch has opened.
 XBG    sgg   in   smp  smpb drnb vdda vss viomonitor_bootstrap
 XBI    sgi   in   drn  drnb drnb vdda vss viomonitor_bootstrap
+
+* dummy drive
+* The dummy is bootstrapped like the switch, so both channels hold charge for
+* VDDA above the line. With the dummy on smpb its channel shrank as g rose,
+* and the left-over injection took the doubling gain to 1.991 at tt.
+XBD    sgd   in   smpb smp  smp  vdda vss viomonitor_bootstrap
 XIP    drnb  drn  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIN    drnb  drn  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
