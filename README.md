@@ -131,9 +131,10 @@ Each block is one SPICE file and one signoff cell, except the parents, which dec
 |--------------------------|-----------------------------------|------------------------------------------------------------------------|---------------------------|
 | viomonitor_conveyor      | spice/viomonitor_conveyor.sp      | regulated NMOS common gate holding IIN at 0.5 V, sources Ib + 2 Iin    | 60 uA (76 uA measured)    |
 | viomonitor_bias          | spice/viomonitor_bias.sp          | NMOS diode on IREF, weighted PMOS source array, counted fast-start leg | 160 uA                    |
-| viomonitor_sample_hold   | spice/viomonitor_sample_hold.sp   | NMOS memory with lvt cascode, gate switch and half-size dummy          | 10 to 30 uA               |
-| viomonitor_stage         | spice/viomonitor_stage.sp         | four output units on the held gate, PMOS sources, Iref steered by D    | 50 to 70 uA               |
-| viomonitor_comparator    | spice/viomonitor_comparator.sp    | MIM coupling capacitor, two auto-zeroed inverters, regenerative latch  | 10 uA                     |
+| viomonitor_sample_hold   | spice/viomonitor_sample_hold.sp   | NMOS memory with lvt cascode, bootstrapped gate and drain switches     | 10 to 30 uA               |
+| viomonitor_bootstrap     | spice/viomonitor_bootstrap.sp     | gate drive that holds an NMOS switch about VDDA above its input line   | switching only            |
+| viomonitor_stage         | spice/viomonitor_stage.sp         | four output units on the held gate, PMOS sources, Iref steered by D, residue swing limited during compare | 50 to 70 uA |
+| viomonitor_comparator    | spice/viomonitor_comparator.sp    | MIM coupling, two auto-zeroed lvt stages with PMOS loads on the bias lines, buffer, regenerative latch | 10 uA (9.5 uA measured) |
 | viomonitor_phase_driver  | spice/viomonitor_phase_driver.sp  | phase buffer from VDDA, gate switch opens before drain switch          | 30 uA                     |
 | viomonitor_slice         | spice/viomonitor_slice.sp         | S/H, stage and comparator with small units (slices 1 and 4 to 7)       | 70 uA                     |
 | viomonitor_slice_matched | spice/viomonitor_slice_matched.sp | the same circuit with large matched units (slices 2 and 3)             | 70 uA                     |
@@ -160,6 +161,7 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 |-----------------------|--------------------------------------------------------------------------------------------|
 | `make`                | compiles the sequencer into build/sequencer.vvp for d_cosim                                |
 | `make sequencer-test` | runs the sequencer testbench and reset test in Icarus                                      |
+| `make sequencer-cells` | synthesises the sequencer with Yosys and writes its netlist of kit cells to build/sequencer_cells.sp |
 | `make convert`        | simulates the static bench at tt and prints level, time, input, ideal code, code and error |
 | `make test`           | pytest, sequencer-test and `signoff run` on each configuration in signoff/                 |
 | `make clean`          | removes build/                                                                             |
@@ -168,21 +170,26 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, and `make test` passes it. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make test`.
 
-CI runs .ci/run in a fresh clone. It installs make, patch, git and ca-certificates from Debian and the Python packages from requirements.txt, stops with a message if ngspice, iverilog, vvp, yosys, signoff or python3 is missing, runs `make test` and prints its wall time.
+CI runs .ci/run in a fresh clone. It installs make, patch, git and ca-certificates from Debian and the Python packages from requirements.txt, stops with a message if ngspice, iverilog, vvp, yosys, signoff or python3 is missing or if PDK_ROOT does not point at the sky130A kit, runs `make test` and prints its wall time.
 
 ## 7 Verification
 
-The locked rows name the benches below, each run by signoff at the row's corners. The state column tells how far each one is.
+The locked rows name the first benches below, and the project's own rows add the block benches after conveyor_dc. Each is run by signoff at its rows' corners, and the state column tells how far each one is.
 
 | Bench         | Form            | Circuit                                                                                         | State                |
 |---------------|-----------------|-------------------------------------------------------------------------------------------------|----------------------|
 | static        | deck and Python | whole converter with the sequencer in d_cosim, 16 DC levels at code centres, 3 conversions each | in the configuration |
 | gain          | deck            | slice 1 with its real phases from the idle state, loaded by slice 2's S/H                       | in the configuration |
-| wake          | deck            | whole converter, PD falls at 1 us, every code flagged by VALID judged                           | not yet written      |
-| powerdown     | deck            | whole converter with PD high, photocurrent and IREF on, VDDA current averaged                   | not yet written      |
-| power         | deck            | whole converter at full scale, sequencer as its synthesised netlist of kit cells                | not yet written      |
+| wake          | deck and Python | whole converter, PD falls at 1 us, input at code 120.5, every code flagged by VALID judged      | in the configuration |
+| powerdown     | deck            | whole converter with PD high, 10 uA lit and IREF on, VDDA current averaged over 2 us            | in the configuration |
+| power         | deck            | whole converter at full scale, sequencer as its Yosys netlist of sky130_fd_sc_hd cells on VDDD  | in the configuration |
 | conveyor_loop | deck            | conveyor with the photodiode model, loop broken at the regulating amplifier                     | in the configuration |
 | conveyor_dc   | deck            | conveyor gain, pedestal against a PMOS unit, supply current and power-down current, 10 uA lit   | signoff sim, no row  |
+| sh_tracking   | deck            | small and matched S/H with their stages, six ticks of tracking against a long track, both ways  | project row          |
+| comparator    | deck            | stage, comparator and next S/H on one residue node, plus and minus 20 nA after full-scale residues | project row       |
+| stage_swing   | deck            | S/H, stage and comparator at x = 0 and 20 uA, compare swing and vbp at the sampling instant     | project rows         |
+| slice_op      | deck            | operating point of every S/H and stage device at 10 to 30 uA, transfer and clamp states         | project rows         |
+| bias_settling | deck            | bias lines loaded by the whole converter, copies read at the end of the 48-tick count           | project row          |
 | model         | command         | characterisation deck of the bias, conveyor and slices, then the Python model                   | not yet written      |
 | agreement     | command         | whole converter on a 32-point ramp, then the model at the same corner                           | not yet written      |
 | sequencer     | command         | sequencer testbench and reset test in Icarus                                                    | make target only     |
@@ -192,7 +199,7 @@ The photodiode bench model is a current source in parallel with cpd (2 pF by def
 
 The sequencer testbench runs three sequencers side by side, with SETTLE_TICKS of 48, 20 and 100 and BOOST_TICKS of 16, 5 and 0. Each has an ideal pipeline whose latches are unknown while they regenerate and for any sample taken before release. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
 
-pytest covers the code reader and the static measurement with synthetic ngspice records of known codes. A swapped bit order, a truncated record and a garbled value must fail.
+pytest covers the code reader, the static and wake measurements and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail.
 
 ## 8 Files
 
@@ -204,9 +211,11 @@ The project is laid out as follows.
 | benches/         | ngspice decks and the sequencer's d_cosim subcircuit                        |
 | rtl/             | the sequencer                                                               |
 | verification/    | the sequencer testbench and reset test                                      |
-| viomonitor/      | Python package for the measurements                                         |
+| viomonitor/      | Python package for the measurements and the cell-netlist converter          |
+| flow/            | Yosys script that maps the sequencer onto sky130_fd_sc_hd cells             |
 | tests/           | pytest, with own inputs in tests/cases/ and outside ones in tests/fixtures/ |
 | signoff/         | the signoff configuration, the locked limits and any pending list           |
+| doc/             | design review table and design notes                                        |
 | Makefile         | build, test and sign-off targets                                            |
 | requirements.txt | pinned Python packages                                                      |
 | .ci/run          | CI entry point                                                              |
