@@ -197,6 +197,27 @@ comparator must resolve, so the row is listed as unmet. The catches add
 about 150 fF and 1 uS to the node. The code-dependent vbp disturbance at the
 sampling instant is 0.4 uV at tt.
 
+2.6 Catch gate kicked vcn
+-------------------------
+
+With the bias-fed comparator and the swing limiter in place, ``static`` read
+code 68 as 63 at tt and at ss_cold (signoff sim, schematic, commit 31efcb4),
+while ``gain`` decided the same input right. In a scratch run of the whole
+converter at 5.35 uA, vcn fell from 1.19 V to 0.95 V at the end of every even
+transfer and was still 0.14 V low during slice 1's compare. The lower catch's
+gate gl was pulled to VSS during transfer and returned to vcn afterwards,
+which moved the charge of its 10 x 10 um capacitor and 90 fF of gate out of
+vcn in every slice. The low vcn moved the S/H and output cascodes, and slice
+1's node current was off by more than 1 uA.
+
+Tying gl to vcn at all times removed the kick but left the catch on during
+transfer, and the doubling gain fell to 1.9616 at tt. gl now comes from its
+own quarter-current copy of the vcn diode (2.5 uA from vbp), which is pulled
+to VSS during transfer and recharges in the nine ticks before the next
+compare. The scratch run then decides D1 = 1 for every sample, and ``gain``
+gives 1.9978 at tt, 1.9962 at ss_cold and 1.9956 at ff_hot, ``stage_swing``
+82.4 mV and 1.2 uV at tt (signoff sim, schematic, scratch clone).
+
 3 Tools
 =======
 

@@ -58,7 +58,7 @@ XDD1   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * swing limiter
-* Active outside transfer, with drains on the dump, so neither device carries
+* With drains on the dump, so neither device carries
 * current while the node sits at the dump level. Each conducts 20 nA only some
 * 0.3 V away from it. The lvt catch shares vcn with XOC and the short pfet shares
 * vcp with XPAC, so both follow the edges they guard. XLP holds the node 30 to
@@ -67,11 +67,14 @@ XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 XLN    dump  gl   res  vss  sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.8 as=27.8 pd=192.6 ps=192.6
 XLP    dump  gid  res  vdda sky130_fd_pr__pfet_01v8     w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* gl = vcn outside transfer, vss during transfer
-* XLN's gate is held by a local capacitor, because the node's fall would
-* otherwise pull it and vcn down through its 90 fF of gate capacitance.
+* catch gate, vcn level outside transfer, vss during transfer
+* gl comes from its own quarter-current copy of the vcn diode, because
+* switching it on vcn itself moved some 0.3 pC a slice at every transfer edge
+* and pulled vcn down by 0.24 V, which took slice 1's decision off by more
+* than 1 uA. XCGL holds gl against the node's swing through XLN's 90 fF of gate.
+XGLS   gl    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGLD   gl    gl   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGL   gl    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XGLP   gl    xfr  vcn  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGLN   gl    xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * clamp = NOR(cmps, xfr), clampb its complement
