@@ -218,6 +218,31 @@ compare. The scratch run then decides D1 = 1 for every sample, and ``gain``
 gives 1.9978 at tt, 1.9962 at ss_cold and 1.9956 at ff_hot, ``stage_swing``
 82.4 mV and 1.2 uV at tt (signoff sim, schematic, scratch clone).
 
+2.7 Open S/H and bench failures
+-------------------------------
+
+These failures are met and not yet fixed. Each stands in signoff/pending.
+
+* The small S/H falling from 30 to 10 uA ends 10.7 nA (0.107%) high after six
+  ticks at tt, against the 0.1% row, while its rise and both directions of the
+  slower matched S/H stay below 0.035% (``sh_tracking``, signoff sim,
+  schematic). A second long track gives the same reference, so the residue
+  is not plain settling of the memory, and its cause is not yet found.
+* Between two terminals the S/H switch devices reach 2.09 V at tt and 2.04 V
+  at ss_cold (``sh_tracking``). At tt the peak comes on the first track after
+  power-down, when g starts near 0.12 V, and at ss_cold also in normal steps.
+  Gate to bulk of the boosted devices reaches 2.6 V while their channels are
+  on.
+* ``stage_swing`` prints no figure at ss_cold. Its S/H tracks from time 0, when
+  the bootstraps have not been charged, so the unboosted switches do not pass
+  x = 20 uA there. Holding the S/H off first would need a path for the bench
+  current while it holds.
+* ``slice_op`` is an operating point with static phases, which never charge
+  the S/H bootstraps, so its switches do not conduct. Its residue nodes rail,
+  and it lists 37 devices at tt and 73 at ss_cold (CI run at commit 106bf59),
+  which says nothing about the converter. It listed none at tt before the
+  bootstraps. A transient listing is needed.
+
 3 Tools
 =======
 

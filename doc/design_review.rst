@@ -13,7 +13,8 @@ The plan was reviewed before any circuit existed, by readers who had no part
 in it and had only the requirements and the plan. Each finding below is a
 failing case that they worked through by hand from the kit's model cards.
 R15 and R16 were afterwards simulated on the first-cut sizes at ss, -40 C and
-1.62 V, and both failed as predicted. No requirement was eased for any fix.
+1.62 V, and both failed as predicted. R13 to R18 come from a second reading of
+the same plan. No requirement was eased for any fix.
 
 2 Findings
 ==========
@@ -131,14 +132,16 @@ whether that run exists in the project today.
      - Limited residue swing during compare, model references taken at the
        sampling instant.
      - stage swing bench, agreement
-     - stage swing limit built, swing row missed at tt, model not yet
+     - stage swing limit built, stage_swing and stage_kick met at tt, no
+       figure at ss_cold, model not yet
    * - R15
      - The S/H gate switch passes 3.4 pA at ss_cold (simulated), so the memory
        gate stops short.
      - high
      - Bootstrapped gate drive within 1.98 V.
      - S/H tracking bench at tt and ss_cold, static at every corner
-     - built, sh_tracking and gain run at every row corner
+     - built, gain met at every corner, sh_tracking met at ss_cold and missed
+       at tt, device stress above 1.98 V listed
    * - R16
      - An auto-zeroed CMOS inverter draws 25.7 nA at ss_cold (simulated), a
        55 ns time constant against a 62.5 ns tick.
