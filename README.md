@@ -31,18 +31,18 @@ The rows are judged at the corners below, and VDDA and VDDD are set to the same 
 | ss_cold | ss      | 1.62 V | -40 C       | high                     |
 | ff_hot  | ff      | 1.98 V | 85 C        | low                      |
 
-The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit 11111b0, in a fresh clone, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic.
+The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit fcf712b, in a fresh clone by .ci/run, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic.
 
 | Row                | Limit             | Corners                        | Bench         | Source                             | Figure                                                   |
 |--------------------|-------------------|--------------------------------|---------------|------------------------------------|----------------------------------------------------------|
 | convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic                          | 1 LSB at tt, met                                         |
-| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic                          | 82 LSB at ss_cold, 2 at ff_hot, 1 at tt, unmet           |
-| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | schematic until the slice is drawn | 0.0173 at ss_cold, 1.9988 at tt, 1.9987 at ff_hot, unmet |
-| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic                          | not yet run                                              |
-| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic                          | not yet run                                              |
-| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic                          | not yet run                                              |
-| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic                          | not yet run                                              |
-| conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic                          | 64.2 deg at ff_hot with 4 pF, met                        |
+| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic                          | 2 LSB at ff_hot, 1 at tt and ss_cold, unmet              |
+| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | schematic until the slice is drawn | 1.9956 at ff_hot, 1.9962 at ss_cold, 1.9978 at tt, met   |
+| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic                          | no figure at ff_hot (code 118 for 120), 6.41 us at tt and ss_cold, unmet |
+| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic                          | 6.41 us at tt and ss_cold, missed                        |
+| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic                          | 2.88 uA at ff_hot, 0.042 at tt, 0.019 at ss_cold, met    |
+| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic                          | 795.7 uA at tt (788.3 VDDA, 7.3 VDDD), met               |
+| conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic                          | 64.3 deg at ff_hot with 4 pF, met                        |
 | dnl_high           | ≤ 0.75 LSB        | every corner, 40 seeds         | model         | model                              | not yet run                                              |
 | dnl_low            | ≥ -0.75 LSB       | every corner, 40 seeds         | model         | model                              | not yet run                                              |
 | missing_codes      | 0                 | every corner, 40 seeds         | model         | model                              | not yet run                                              |
@@ -56,6 +56,18 @@ The table below holds one row for each locked row of the specification. Each fig
 | setup_slack_fast   | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
 | hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
 | route_violations   | 0                 | one run                        | flow          | logic, routed netlist              | not yet run                                              |
+
+The project adds its own rows for the blocks, listed below from the same run. Each is judged only at the corners given, and each unmet one stands in signoff/pending.
+
+| Row                      | Limit    | Corners         | Bench         | Source    | Figure                                                   |
+|--------------------------|----------|-----------------|---------------|-----------|----------------------------------------------------------|
+| sh_tracking              | ≤ 0.1 %  | tt, ss_cold     | sh_tracking   | schematic | 0.1071% at tt, 0.0319% at ss_cold, unmet                  |
+| comparator_resolution    | 0 wrong  | tt, ss_cold     | comparator    | schematic | 0 wrong decisions of 12 at both corners, met             |
+| stage_swing              | ≤ 135 mV | tt, ss_cold     | stage_swing   | schematic | 82.4 mV at tt, no figure at ss_cold, unmet               |
+| stage_kick               | ≤ 56 uV  | tt, ss_cold     | stage_swing   | schematic | 1.2 uV at tt, no figure at ss_cold, unmet                |
+| slice_saturation         | 0        | tt              | slice_op      | schematic | 37 devices, unmet (static phases give no boost)          |
+| slice_saturation_corners | 0        | ss_cold, ff_hot | slice_op      | schematic | 73 at ss_cold, 6 at ff_hot, unmet                        |
+| bias_settling            | ≤ 0.05 % | every corner    | bias_settling | schematic | below 0.0001% at every corner, met                       |
 
 The stretch row is printed and gates nothing. The model takes its block parameters from simulations at the same corner. Its sampling noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
