@@ -25,7 +25,7 @@ XSH    dn    drn  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.
 
 * switch gate drives
 * Both switches sit near 1.04 V at ss_cold, so each gate is bootstrapped.
-* Both capacitors follow the input line. Following g put 2.5 times the charge
+* The capacitors follow the input line. Following g put 2.5 times the charge
 * injection on the held gate, and following dn lifted the gate to twice VDDA
 * at the start of tracking, when dn still sits at VDDA. The gate switch's
 * bottom plate is discharged only once drn falls, after that switch has opened.
@@ -37,6 +37,8 @@ XBI    sgi   in   drn  drnb drnb vdda vss viomonitor_bootstrap
 * VDDA above the line. With the dummy on smpb its channel shrank as g rose,
 * and the left-over injection took the doubling gain to 1.991 at tt.
 XBD    sgd   in   smpb smp  smp  vdda vss viomonitor_bootstrap
+
+* drn complement
 XIP    drnb  drn  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIN    drnb  drn  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
