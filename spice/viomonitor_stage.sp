@@ -64,8 +64,6 @@ XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 * XPAC, so both follow the edges they guard. XLP holds the node 30 to 50 mV
 * inside XPAC's edge. XLN holds it just inside XOC's edge at tt, but lets it
 * reach 10 to 30 mV past that edge at ss_cold.
-XLN holds it just inside XOC's edge at tt, but lets
-* it reach 10 to 30 mV past that edge at ss_cold.
 XLN    dump  gl   res  vss  sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.8 as=27.8 pd=192.6 ps=192.6
 XLP    dump  gid  res  vdda sky130_fd_pr__pfet_01v8     w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
