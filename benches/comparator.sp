@@ -16,7 +16,7 @@ Vdda   vdda  0  {vdd}
 Iref   vdda  iref 10u
 Rref   vdda  iref 10meg
 Cref   iref  0    1p
-XBIAS  iref  vbp  vcp vcn 0 vdda 0 vdda 0 viomonitor_bias
+XBIAS  iref  vbp  vcp vcn vcnm 0 vdda 0 vdda 0 viomonitor_bias
 Cvbp   vbp   0    200p
 
 * ----------------------------------------------------------------------------
@@ -46,8 +46,8 @@ XGMC   gd    vcn  gm   0  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 * ----------------------------------------------------------------------------
 * The stage with its clamp and swing limiter, the next S/H in hold and the
 * slice and converter wire loads.
-XST    gd    res  d    db   cmps 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
-XNX    res   gn   0    vdda 0 vcn vdda 0 viomonitor_sample_hold wu=8 lu=8
+XST    gd    res  d    db   cmps 0 vdda pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage
+XNX    res   gn   0    vdda 0 vcnm vdda 0 viomonitor_sample_hold wu=8 lu=8
 Cwres  res   0    15f
 Cwr    res   0    30f
 XCMP   res   d    db   cmp  cmpb az vbp vcp vdda 0 viomonitor_comparator
@@ -64,7 +64,12 @@ Isig   0     res  pwl(0 20n 0.45u 20n 0.4502u -20n 0.95u -20n 0.9502u 0
 +                     4.45u 0 4.4502u -20n 4.95u -20n 4.9502u 20n 5.45u 20n 5.4502u -20n)
 Rsig   res   0    1g
 
-XCAL   gd    rescal dc dbc vdda 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+XCAL   gd    rescal dc dbc vdda 0 vdda pa2 pi2 pr2 vbp vcp vcn vdda 0 viomonitor_stage
+
+* The source array: slice 1's sources feed the stage under test, slice 2's the
+* copy, and the rest are tied off at VDDA.
+XSRC   vdda vdda pa1 pi1 pr1 pa2 pi2 pr2 vdda vdda vdda vdda vdda vdda vdda vdda vdda
++      vdda vdda vdda vdda vdda vdda vbp vdda viomonitor_sources
 Vcal   rescal 0   0.9
 Rcal   rescal 0   1g
 Vdc    dc    0    0

@@ -23,8 +23,14 @@ Rdark  iin   0    1g
 * ----------------------------------------------------------------------------
 * bias, conveyor and S/H 1 load
 * ----------------------------------------------------------------------------
-XBIAS  iref vbp vcp vcn pd pdb 0 vdda 0 viomonitor_bias
-XCONV  iin  out trk trkb pd pdb vbp vcp iref vcn vddc 0 viomonitor_conveyor
+XBIAS  iref vbp vcp vcn vcnm pd pdb 0 vdda 0 viomonitor_bias
+XCONV  iin  out trk trkb pd po pi vbp vcp vddc 0 viomonitor_conveyor
+* The source array sits on the conveyor's own supply, so the supply current
+* counts the conveyor's seven units. Slice 1's transfer pedestal pi1 is the
+* comparison unit below, whose current is taken out of the supply figure. The
+* other slice outputs are tied to the array's own supply and carry nothing.
+XSRC   po pi vddc pu vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc
++      vddc vddc vddc vddc vddc vddc vbp vddc viomonitor_sources
 Vout   out   outs 0
 * The load is S/H 1's memory diode-connected through its cascode. The drain
 * switch is left out, because it cannot pass 10 uA at ss_cold.
@@ -33,8 +39,8 @@ XL1    lm    outs 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 XL2    lm    outs 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pedestal as the slices receive it
-* One PMOS unit and its cascode into the S/H input level, for comparison
-XPU    pu    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Slice 1's transfer pedestal unit from the array and a cascode into the S/H
+* input level, for comparison
 XPUC   unit  vcp  pu   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vunit  unit  0    0.8
 
@@ -67,7 +73,8 @@ echo "conveyor_iin_max_v = $&high"
 * supply, converting at zero input
 tran 10n 2u
 meas tran supply avg i(vconv) from=1u to=2u
-let ivdda = supply * 1e6
+meas tran compare avg i(vunit) from=1u to=2u
+let ivdda = (supply - compare) * 1e6
 echo "conveyor_ivdda_ua = $&ivdda"
 
 * power-down, 10 uA lit
@@ -76,7 +83,8 @@ alterparam down=1
 reset
 tran 10n 4u
 meas tran supply_down avg i(vconv) from=3u to=4u
-let pdna = supply_down * 1e9
+meas tran compare_down avg i(vunit) from=3u to=4u
+let pdna = (supply_down - compare_down) * 1e9
 echo "conveyor_pd_ivdda_na = $&pdna"
 .endc
 .end

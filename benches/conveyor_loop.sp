@@ -26,8 +26,12 @@ Rdark  iin   0    1g
 * ----------------------------------------------------------------------------
 * The loop is opened at the common-gate gate, which is capacitive, so a series
 * voltage source there injects with negligible loading error.
-XBIAS  iref vbp vcp vcn pd pdb 0 vdda 0 viomonitor_bias
-XCORE  iin  out trk trkb pd pdb vbp vcp iref vcn amp gate vdda 0 viomonitor_conveyor_core
+XBIAS  iref vbp vcp vcn vcnm pd pdb 0 vdda 0 viomonitor_bias
+XCORE  iin  out trk trkb pd po pi vbp vcp amp gate vdda 0 viomonitor_conveyor_core
+* The source array gives the conveyor its units and loads vbp, its slice
+* outputs tied off at VDDA.
+XSRC   po pi vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++      vdda vdda vdda vdda vdda vdda vbp vdda viomonitor_sources
 Vinj   gate  amp  dc 0 ac 1
 * The load is S/H 1's memory diode-connected through its cascode. The drain
 * switch is left out, because it cannot pass 10 uA at ss_cold.

@@ -40,17 +40,21 @@ XDTO   transfer_odd  to   tob  tos  tosb  tol   vdda 0 viomonitor_phase_driver
 XDTE   transfer_even te   teb  tes  tesb  tel   vdda 0 viomonitor_phase_driver
 XDCO   compare_odd   co   cob  cos  cosb  col   vdda 0 viomonitor_phase_driver
 XDCE   compare_even  ce   ceb  ces  cesb  cel   vdda 0 viomonitor_phase_driver
-XBIAS  iref vbp vcp vcn pdn pdb bst vdda 0 viomonitor_bias
-XCONV  iin  l0  trks trksb pdn pdb vbp vcp iref vcn vdda 0 viomonitor_conveyor
+XBIAS  iref vbp vcp vcn vcnm pdn pdb bst vdda 0 viomonitor_bias
+XCONV  iin  l0  trks trksb pdn cpo cpi vbp vcp vdda 0 viomonitor_conveyor
+
+* The source array, its slice 3 to 7 outputs tied off at VDDA
+XSRC   cpo cpi pa1 pi1 pr1 pa2 pi2 pr2 vdda vdda vdda vdda vdda vdda vdda vdda vdda
++      vdda vdda vdda vdda vdda vdda vbp vdda viomonitor_sources
 
 * ----------------------------------------------------------------------------
 * slice 1 and its load
 * ----------------------------------------------------------------------------
 * Slice 2 never transfers here, so its node stays clamped and it needs no load.
 Vin    l0    l0s  0
-XS1    l0s r1 d1 db1 trk trkb trks co cob cos col tos tosb vbp vcp vcn vdda 0 viomonitor_slice
+XS1    l0s r1 d1 db1 trk trkb trks co cob cos col tos tosb pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_slice
 Vres   r1    r1s  0
-XS2    r1s r2 d2 db2 to tob tos ce ceb ces cel 0 vdda vbp vcp vcn vdda 0 viomonitor_slice_matched
+XS2    r1s r2 d2 db2 to tob tos ce ceb ces cel 0 vdda pa2 pi2 pr2 vbp vcp vcnm vdda 0 viomonitor_slice_matched
 Cwl0   l0    0    30f
 Cwr1   r1s   0    30f
 

@@ -17,7 +17,11 @@ XDBO   bstin bst  bstb bstsl bstslb bstl  vdda 0 viomonitor_phase_driver
 Iref   vdda  iref 10u
 Rref   vdda  iref 10meg
 Cref   iref  0    1p
-XBIAS  iref vbp vcp vcn pdn pdb bst vdda 0 viomonitor_bias
+XBIAS  iref vbp vcp vcn vcnm pdn pdb bst vdda 0 viomonitor_bias
+
+* The small stage takes slice 1's array units and the matched one slice 2's.
+XSRC   vdda vdda pa1 pi1 pr1 pa2 pi2 pr2 vdda vdda vdda vdda vdda vdda vdda vdda vdda
++      vdda vdda vdda vdda vdda vdda vbp vdda viomonitor_sources
 
 * Track windows: 3 us at 10 uA, six ticks at 30 uA, 2 us at 30 uA, six ticks
 * at 10 uA. Each window ends in a 10-tick hold, as in the converter.
@@ -57,7 +61,7 @@ XDA2   dpa   dpa  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.
 Vina   la    ina  0
 Vsha   vdda  vsha 0
 XSHA   ina   ga   smpa smpba drna vcn vsha 0 viomonitor_sample_hold wu=4 lu=4
-XSTA   ga    resa 0    vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
+XSTA   ga    resa 0    vdda 0 0 vdda pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
 Cwga   ga    0    10f
 
 * ----------------------------------------------------------------------------
@@ -82,8 +86,8 @@ XDB2   dpb   dpb  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.
 
 Vinb   lb    inb  0
 Vshb   vdda  vshb 0
-XSHB   inb   gb   smpb2 smpbb drnb2 vcn vshb 0 viomonitor_sample_hold wu=8 lu=8
-XSTB   gb    resb 0    vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage wu=8 lu=8
+XSHB   inb   gb   smpb2 smpbb drnb2 vcnm vshb 0 viomonitor_sample_hold wu=8 lu=8
+XSTB   gb    resb 0    vdda 0 0 vdda pa2 pi2 pr2 vbp vcp vcnm vdda 0 viomonitor_stage wu=8 lu=8
 Cwgb   gb    0    20f
 
 * The small S/H's bootstrap capacitors start empty, to time their charge with

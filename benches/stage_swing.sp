@@ -17,7 +17,7 @@ Rref   vdda  iref 10meg
 Cref   iref  0    1p
 XDPD   0     pdn  pdb  pds  pdsb  pdl   vdda 0 viomonitor_phase_driver
 XDBO   0     bst  bstb bsts bstsb bstl  vdda 0 viomonitor_phase_driver
-XBIAS  iref  vbp  vcp  vcn  pdn pdb bst vdda 0 viomonitor_bias
+XBIAS  iref  vbp  vcp  vcn  vcnm pdn pdb bst vdda 0 viomonitor_bias
 
 * ----------------------------------------------------------------------------
 * phases
@@ -40,9 +40,9 @@ XDTO   xfrin xfr  xfrb xfrs xfrsb xfrl  vdda 0 viomonitor_phase_driver
 Iin    0     in   {10u + x}
 Rin    in    0    10meg
 XSH    in    g    smp  smpb drn vcn vdda 0 viomonitor_sample_hold wu=4 lu=4
-XST    g     res  d    db   cmps xfr xfrb vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
+XST    g     res  d    db   cmps xfr xfrb pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
 XCMP   res   d    db   cmp  cmpb az vbp vcp vdda 0 viomonitor_comparator
-XNX    res   gn   xfr  xfrb xfrs vcn vdda 0 viomonitor_sample_hold wu=8 lu=8
+XNX    res   gn   xfr  xfrb xfrs vcnm vdda 0 viomonitor_sample_hold wu=8 lu=8
 Cwg    g     0    10f
 Cwres  res   0    15f
 Cwr    res   0    30f
@@ -52,14 +52,18 @@ Cwdb   db    0    5f
 * ----------------------------------------------------------------------------
 * vbp load
 * ----------------------------------------------------------------------------
-* The other six slices' stages and comparators, idle with their nodes clamped,
-* carry the rest of the converter's PMOS gates on vbp and vcp.
-XI1    0 ri1 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
-XI2    0 ri2 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
-XI3    0 ri3 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
-XI4    0 ri4 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
-XI5    0 ri5 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
-XI6    0 ri6 0 vdda 0 0 vdda vbp vcp vcn vdda 0 viomonitor_stage
+* The source array feeds the stage under test from slice 1's units and the
+* other six slices' idle stages from theirs. Those stages and their
+* comparators, with their nodes clamped, carry the rest of the converter's
+* PMOS gates on vbp and vcp. The conveyor's units are tied off at VDDA.
+XSRC   vdda vdda pa1 pi1 pr1 pa2 pi2 pr2 pa3 pi3 pr3 pa4 pi4 pr4 pa5 pi5 pr5
++      pa6 pi6 pr6 pa7 pi7 pr7 vbp vdda viomonitor_sources
+XI1    0 ri1 0 vdda 0 0 vdda pa2 pi2 pr2 vbp vcp vcn vdda 0 viomonitor_stage
+XI2    0 ri2 0 vdda 0 0 vdda pa3 pi3 pr3 vbp vcp vcn vdda 0 viomonitor_stage
+XI3    0 ri3 0 vdda 0 0 vdda pa4 pi4 pr4 vbp vcp vcn vdda 0 viomonitor_stage
+XI4    0 ri4 0 vdda 0 0 vdda pa5 pi5 pr5 vbp vcp vcn vdda 0 viomonitor_stage
+XI5    0 ri5 0 vdda 0 0 vdda pa6 pi6 pr6 vbp vcp vcn vdda 0 viomonitor_stage
+XI6    0 ri6 0 vdda 0 0 vdda pa7 pi7 pr7 vbp vcp vcn vdda 0 viomonitor_stage
 XIC1   ri1 di1 dbi1 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
 XIC2   ri2 di2 dbi2 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator
 XIC3   ri3 di3 dbi3 0 vdda vdda vbp vcp vdda 0 viomonitor_comparator

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * viomonitor_bias.sp    reference mirror and bias line generator
 * ----------------------------------------------------------------------------
-.subckt viomonitor_bias iref vbp vcp vcn pd pdb boost vdda vss
+.subckt viomonitor_bias iref vbp vcp vcn vcnm pd pdb boost vdda vss
 
 * reference diode
 * The IREF node is the gate line of the sinks below and of nothing outside
@@ -48,10 +48,16 @@ XNC    vcp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64
 XPN    vcn   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 
+* vcnm line
+* The matched slices' own cascode line (R21), for now a copy of the vcn diode
+XPNM   vcnm  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNNM   vcnm  vcnm vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+
 * power-down clamps
 XSR    iref  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP    vbp   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSC    vcp   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN    vcn   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNM   vcnm  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends viomonitor_bias

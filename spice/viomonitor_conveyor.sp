@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * viomonitor_conveyor.sp    regulated common-gate input current conveyor
 * ----------------------------------------------------------------------------
-.subckt viomonitor_conveyor_core iin out trk trkb pd pdb vbp vcp iref vcn amp gate vdda vss
+.subckt viomonitor_conveyor_core iin out trk trkb pd po pi vbp vcp amp gate vdda vss
 
 * regulating amplifier
 * Common source on IIN, so IIN sits at the Vgs of XA, 0.45 to 0.56 V over the
@@ -25,10 +25,10 @@ XRA    rep   rep  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=2   ad=1.16 as=1.1
 XCG    cgd   gate iin  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * drain source, 2 Ib
-* Cascodes are wide to keep the units saturated at ss_cold and the output
-* current steady over the S/H input swing.
-XPI1   pi    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPI2   pi    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The two units sit in viomonitor_sources on pi, the five of the output source
+* on po, so that they share the slices' unit geometry and array. Cascodes are
+* wide to keep the units saturated at ss_cold and the output current steady
+* over the S/H input swing.
 XPIC   cgd   vcp  pi   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * diode and standing current
@@ -48,12 +48,7 @@ XO4    no    cgd  vss  vss  sky130_fd_pr__nfet_01v8     w=8 l=8   ad=2.32 as=2.3
 XOCO   out   nco  no   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOCD   dump  ncd  no   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output source, Ib + 4 Ib
-XP1    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP2    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP3    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP4    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP5    po    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output source, Ib + 4 Ib, five array units on po
 XPCO   out   pco  po   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPCD   dump  pcd  po   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -82,7 +77,7 @@ XZC    vcl   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.
 
 .ends viomonitor_conveyor_core
 
-.subckt viomonitor_conveyor iin out trk trkb pd pdb vbp vcp iref vcn vdda vss
-* iref, vcn and pdb are not used inside. The port list follows the converter's instance.
-XCORE  iin out trk trkb pd pdb vbp vcp iref vcn amp amp vdda vss viomonitor_conveyor_core
+.subckt viomonitor_conveyor iin out trk trkb pd po pi vbp vcp vdda vss
+* po and pi are the array's conveyor sources cpo (5 units) and cpi (2 units).
+XCORE  iin out trk trkb pd po pi vbp vcp amp amp vdda vss viomonitor_conveyor_core
 .ends viomonitor_conveyor

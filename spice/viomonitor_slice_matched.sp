@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * viomonitor_slice_matched.sp    1-bit slice with large matched units
 * ----------------------------------------------------------------------------
-.subckt viomonitor_slice_matched in res d db smp smpb drn cmp cmpb cmps az xfr xfrb vbp vcp vcn vdda vss
+.subckt viomonitor_slice_matched in res d db smp smpb drn cmp cmpb cmps az xfr xfrb pa pi pr vbp vcp vcn vdda vss
 
 XSH    in    g    smp  smpb drn vcn vdda vss viomonitor_sample_hold wu=8 lu=8
-XST    g     res  d    db   cmps xfr xfrb vbp vcp vcn vdda vss viomonitor_stage wu=8 lu=8
+XST    g     res  d    db   cmps xfr xfrb pa pi pr vbp vcp vcn vdda vss viomonitor_stage wu=8 lu=8
 XCMP   res   d    db   cmp  cmpb az   vbp  vcp  vdda vss viomonitor_comparator
 
 * estimated wire loads

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* viomonitor_stage.sp    2:1 output units, sources and reference steering
+* viomonitor_stage.sp    2:1 output units, source cascodes and reference steering
 * ----------------------------------------------------------------------------
-.subckt viomonitor_stage g res d db cmps xfr xfrb vbp vcp vcn vdda vss wu=4 lu=4
+.subckt viomonitor_stage g res d db cmps xfr xfrb pa pi pr vbp vcp vcn vdda vss wu=4 lu=4
 
 * output units
 * Four units on the held gate sink 2 (Ib + x)
@@ -11,23 +11,21 @@ XO3    ou    g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*w
 XO4    ou    g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
 XOC    res   vcn  ou   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* PMOS sources
+* The units sit in viomonitor_sources, on the ports pa (2 Ib + Ra, four units),
+* pi (the transfer pedestal Ib, one unit) and pr (Rb, two units). Their
+* cascodes and steering stay here.
+
 * pedestal and first reference, 2 Ib + Ra = 40 uA
-XPA1   pa    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPA2   pa    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPA3   pa    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPA4   pa    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPAC   res   vcp  pa   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * transfer pedestal Ib = 10 uA
 * Steered by switching its two cascodes, so no switch sits in series with the
 * residue node, where an NMOS switch has too little gate drive at 0.9 V
-XPI    pi    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPIR   res   gir  pi   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPID   dump  gid  pi   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second reference Rb = 20 uA, steered the same way
-XPR1   pr    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR2   pr    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPRR   res   grr  pr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPRD   dump  grd  pr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
