@@ -56,24 +56,32 @@ XDD1   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * swing limiter
-* Both catches drain to the dump, so neither carries current while the node
-* sits at the dump level, and each conducts 20 nA only some 0.3 V away from it.
-* The lvt catch's gate sits at the vcn level and the short pfet shares vcp with
-* XPAC, so both follow the edges they guard. XLP holds the node 30 to 50 mV
-* inside XPAC's edge. XLN holds it just inside XOC's edge at tt, but lets it
-* reach 10 to 30 mV past that edge at ss_cold.
-XLN    dump  gl   res  vss  sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.8 as=27.8 pd=192.6 ps=192.6
-XLP    dump  gid  res  vdda sky130_fd_pr__pfet_01v8     w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Each catch drains to the dump and takes its gate from a replica that sits on
+* a copy of the dump at its compare current, so its distance from the dump
+* follows the slope of weak inversion at every corner and temperature. At
+* ff_hot XLN takes 20 uA 0.30 V below the dump and XLP 0.24 V above it, and
+* the node's conductance at the dump level is 11 uS. Catches whose gates
+* followed vcn and vcp passed 1 to 2 uA at the dump there, and their 60 uS
+* shunted the 20 nA that the comparator must resolve.
+XLN    dump  gx   res  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLP    dump  gpx  res  vdda sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* catch gate, vcn level outside transfer, vss during transfer
-* gl comes from its own quarter-current copy of the vcn diode, because
-* switching it on vcn itself moved some 0.3 pC a slice at every transfer edge
-* and pulled vcn down by 0.24 V, which took slice 1's decision off by more
-* than 1 uA. XCGL holds gl against the node's swing through XLN's 90 fF of gate.
-XGLS   gl    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGLD   gl    gl   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCGL   gl    vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XGLN   gl    xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* catch references
+* XRD runs at the current density of the dump units at 30 uA. XRN and XRP
+* carry about 1.3 and 1 uA, and their widths set how far each catch sits
+* from the dump.
+XRDS   dr    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD    dr    dr   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNS   gs    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRN    gs    gs   dr   vss  sky130_fd_pr__nfet_01v8_lvt w=176 l=0.15 ad=51.0 as=51.0 pd=352.6 ps=352.6
+XRP    gps   gps  dr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPS   gps   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* catch gates, off during transfer
+XGXP   gx    xfr  gs   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGXN   gx    xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGPN   gpx   xfrb gps  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGPP   gpx   xfrb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * clamp = NOR(cmps, xfr), clampb its complement
 XCP1   cl1   cmps vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
