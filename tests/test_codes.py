@@ -23,10 +23,14 @@ CENTRES = [8 * level + 4 for level in range(16)]
 # ---------------------------------------------------------------------------
 # Synthetic records
 # ---------------------------------------------------------------------------
-def staircase(codes=CENTRES, per_level=3, offset=0.5):
-    """Inputs and matching ideal codes, per_level conversions per level."""
-    inputs = [(code + offset) * LSB for code in codes for _ in range(per_level)]
-    return inputs, [code for code in codes for _ in range(per_level)]
+def staircase(codes=CENTRES, first=2, per_level=1, offset=0.5):
+    """Inputs and matching ideal codes, as the deck holds them.
+
+    The first level lasts first conversions and every later one per_level.
+    """
+    counts = [first] + [per_level] * (len(codes) - 1)
+    inputs = [(code + offset) * LSB for code, count in zip(codes, counts) for _ in range(count)]
+    return inputs, [code for code, count in zip(codes, counts) for _ in range(count)]
 
 
 def _steps(times, values, start):
@@ -114,8 +118,8 @@ def write_record(
     return path
 
 
-def measure(path, levels=16, per_level=3, **options):
-    return measure_static(read_record(path), levels, per_level, **options)
+def measure(path, levels=16, **options):
+    return measure_static(read_record(path), levels, **options)
 
 
 @pytest.fixture
@@ -132,28 +136,29 @@ def test_perfect_codes_give_zero(good):
     result = measure(path)
     assert result.code_error_max == 0
     assert len(result.levels) == 16
-    assert [len(level.judged) for level in result.levels] == [2] * 16
-    assert [level.judged[0].ideal for level in result.levels] == CENTRES
+    assert [len(level.settling) for level in result.levels] == [1] + [0] * 15
+    assert [level.judged.ideal for level in result.levels] == CENTRES
+    assert [level.judged.code for level in result.levels] == CENTRES
     assert result.levels[5].current == pytest.approx(44.5 * LSB)
 
 
 def test_decode_times_and_codes(good):
     path, inputs, codes = good
     times, decoded = decode_codes(read_record(path))
-    expected = PERIOD * (1 + np.arange(48)) + LATENCY * TICK
+    expected = PERIOD * (1 + np.arange(17)) + LATENCY * TICK
     assert decoded.tolist() == codes
     assert np.allclose(times, expected, atol=0.1e-9)
 
 
 def test_one_code_off_by_two(tmp_path):
     inputs, codes = staircase()
-    codes[5 * 3 + 2] += 2
+    codes[6] += 2
     result = measure(write_record(tmp_path / "r.txt", inputs, codes))
     assert result.code_error_max == 2
     assert result.worst.code == 46 and result.worst.ideal == 44
-    assert result.levels[5].error_max == 2
-    assert result.worst.sample_time == pytest.approx(PERIOD * (1 + 17), abs=1e-9)
-    assert [level.error_max for level in result.levels].count(0) == 15
+    assert result.levels[5].error == 2
+    assert result.worst.sample_time == pytest.approx(PERIOD * (1 + 6), abs=1e-9)
+    assert [level.error for level in result.levels].count(0) == 15
 
 
 def test_error_below_ideal_is_positive(tmp_path):
@@ -183,18 +188,30 @@ def test_off_centre_inputs_judged_by_floor(tmp_path):
 # ---------------------------------------------------------------------------
 # Judged conversions
 # ---------------------------------------------------------------------------
-def test_first_conversion_not_judged(tmp_path):
+def test_settling_conversion_not_judged(tmp_path):
     inputs, codes = staircase()
-    codes[3 * 3] = 100
-    assert measure(write_record(tmp_path / "first.txt", inputs, codes)).code_error_max == 0
+    codes[0] = 100
+    result = measure(write_record(tmp_path / "first.txt", inputs, codes))
+    assert result.code_error_max == 0
+    assert result.levels[0].settling[0].code == 100
 
 
-def test_second_conversion_judged(tmp_path):
+def test_last_conversion_of_first_level_judged(tmp_path):
     inputs, codes = staircase()
-    codes[3 * 3 + 1] += 3
+    codes[1] += 3
     result = measure(write_record(tmp_path / "second.txt", inputs, codes))
     assert result.code_error_max == 3
-    assert result.worst is result.levels[3].judged[0]
+    assert result.worst is result.levels[0].judged
+
+
+def test_longer_levels_judged_at_last_conversion(tmp_path):
+    inputs, codes = staircase(first=3, per_level=3)
+    for level in range(16):
+        codes[3 * level] += 5
+        codes[3 * level + 1] -= 4
+    result = measure(write_record(tmp_path / "long.txt", inputs, codes))
+    assert result.code_error_max == 0
+    assert [len(level.settling) for level in result.levels] == [2] * 16
 
 
 @pytest.mark.parametrize("first, last", [(3, 2), (2, 3)])
@@ -204,21 +221,22 @@ def test_worst_found_anywhere(tmp_path, first, last):
     codes[-1] -= last
     result = measure(write_record(tmp_path / "r.txt", inputs, codes))
     assert result.code_error_max == 3
-    expected = result.levels[0].judged[0] if first > last else result.levels[-1].judged[-1]
+    expected = result.levels[0].judged if first > last else result.levels[-1].judged
     assert result.worst is expected
 
 
 def test_ripple_below_tolerance_stays_one_level(tmp_path):
     inputs, codes = staircase()
-    inputs[4] += 0.05 * LSB
+    inputs[1] += 0.05 * LSB
     result = measure(write_record(tmp_path / "r.txt", inputs, codes))
     assert len(result.levels) == 16
+    assert len(result.levels[0].settling) == 1
 
 
 def test_split_level_raises(tmp_path):
     inputs, codes = staircase()
-    inputs[4] += 0.3 * LSB
-    with pytest.raises(RecordError, match="15 input levels"):
+    inputs[1] += 0.3 * LSB
+    with pytest.raises(RecordError, match="17 input levels, 16 expected"):
         measure(write_record(tmp_path / "r.txt", inputs, codes))
 
 
@@ -276,20 +294,17 @@ def test_bits_sampled_mid_pulse(tmp_path):
 # ---------------------------------------------------------------------------
 # Latency
 # ---------------------------------------------------------------------------
-def test_codes_one_conversion_early_fail(tmp_path):
+@pytest.mark.parametrize("shift, error, count", [(-16, 8, 15), (32, 16, 13)])
+def test_wrong_latency_fails(tmp_path, shift, error, count):
+    # Codes read against the wrong sampling instants merge two levels at
+    # one end of the record, and most levels read one or two levels off.
     inputs, codes = staircase()
-    path = write_record(tmp_path / "r.txt", inputs, codes, latency_ticks=LATENCY - 16)
-    result = measure(path, per_level=2)
-    assert result.code_error_max == 8
-    assert all(level.judged[-1].error == 8 for level in result.levels[:-1])
-
-
-def test_codes_two_conversions_late_fail(tmp_path):
-    inputs, codes = staircase()
-    path = write_record(tmp_path / "r.txt", inputs, codes, latency_ticks=LATENCY + 32)
+    path = write_record(tmp_path / "r.txt", inputs, codes, latency_ticks=LATENCY + shift)
+    with pytest.raises(RecordError, match="15 input levels, 16 expected"):
+        measure(path)
     result = measure(path, levels=15)
-    assert result.code_error_max == 8
-    assert all(level.judged[0].error == 8 for level in result.levels)
+    assert result.code_error_max == error
+    assert [level.error for level in result.levels].count(error) == count
 
 
 # ---------------------------------------------------------------------------
@@ -298,7 +313,7 @@ def test_codes_two_conversions_late_fail(tmp_path):
 def test_missing_levels_raise(tmp_path, good):
     path, inputs, codes = good
     lines = path.read_text().splitlines(keepends=True)
-    cut = PERIOD * (1 + 14 * 3) + LATENCY * TICK
+    cut = PERIOD * (1 + 15) + LATENCY * TICK
     kept = [line for line in lines[1:] if float(line.split()[0]) < cut]
     short = tmp_path / "short.txt"
     short.write_text(lines[0] + "".join(kept))
@@ -312,11 +327,17 @@ def test_fewer_levels_than_stated_raise(tmp_path):
         measure(write_record(tmp_path / "r.txt", inputs, codes))
 
 
-def test_short_last_level_raises(tmp_path):
+def test_last_level_missing_raises(tmp_path):
     inputs, codes = staircase()
     path = write_record(tmp_path / "r.txt", inputs[:-1], codes[:-1])
-    with pytest.raises(RecordError, match="judged conversions"):
+    with pytest.raises(RecordError, match="15 input levels, 16 expected"):
         measure(path)
+
+
+def test_extra_level_raises(tmp_path):
+    inputs, codes = staircase(CENTRES + [126])
+    with pytest.raises(RecordError, match="17 input levels, 16 expected"):
+        measure(write_record(tmp_path / "r.txt", inputs, codes))
 
 
 @pytest.mark.parametrize("keep", [5, -3])
@@ -392,7 +413,7 @@ def test_command_line_reports(good, capsys):
     assert main([str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == "code_error_max = 0"
-    assert len(lines) == 1 + 32 + 1
+    assert len(lines) == 1 + 16 + 1
     assert lines[1].split()[2:] == ["351.56", "4", "4", "0"]
 
 

@@ -191,16 +191,16 @@ class Conversion:
 @dataclass
 class Level:
     index: int
-    first: Conversion
-    judged: list[Conversion] = field(default_factory=list)
+    judged: Conversion
+    settling: list[Conversion] = field(default_factory=list)
 
     @property
     def current(self) -> float:
-        return float(np.mean([conversion.current for conversion in self.judged]))
+        return self.judged.current
 
     @property
-    def error_max(self) -> int:
-        return max(conversion.error for conversion in self.judged)
+    def error(self) -> int:
+        return self.judged.error
 
 
 @dataclass
@@ -213,20 +213,20 @@ class StaticResult:
 def measure_static(
     record: dict[str, np.ndarray],
     levels: int,
-    per_level: int,
     latency_ticks: float = LATENCY_TICKS,
     tick: float = TICK,
     lsb: float = LSB,
     logic_high: float | None = None,
 ) -> StaticResult:
-    """Worst code error over runs of equal DC input.
+    """Worst code error over runs of equal DC input, one judged conversion each.
 
-    per_level counts every conversion of a level, the unjudged first one
-    included, so each level must hold at least per_level - 1 judged
-    conversions.
+    A run is judged at its last conversion, and any earlier ones in it are
+    settling conversions that are left out (the deck holds its first level
+    through the first conversion after power-down release). The record must
+    hold exactly the stated number of levels.
     """
-    if levels < 1 or per_level < 2:
-        raise ValueError("at least one level of at least two conversions is needed")
+    if levels < 1:
+        raise ValueError("at least one level is needed")
     valid_times, codes = decode_codes(record, logic_high)
 
     # Conversions sampled before the record starts belong to no known input
@@ -248,21 +248,11 @@ def measure_static(
             runs[-1].append(conversion)
         else:
             runs.append([conversion])
-    found: list[Level] = []
-    for run in runs:
-        if len(run) > 1:
-            found.append(Level(len(found), run[0], run[1:]))
+    found = [Level(index, run[-1], run[:-1]) for index, run in enumerate(runs)]
 
     # completeness
-    if len(found) < levels:
+    if len(found) != levels:
         raise RecordError(f"record holds {len(found)} input levels, {levels} expected")
-    for level in found:
-        if len(level.judged) < per_level - 1:
-            raise RecordError(
-                f"level {level.index} at {level.current * 1e9:.2f} nA holds "
-                f"{len(level.judged)} judged conversions, {per_level - 1} expected"
-            )
 
-    judged = [conversion for level in found for conversion in level.judged]
-    worst = max(judged, key=lambda conversion: conversion.error)
+    worst = max((level.judged for level in found), key=lambda conversion: conversion.error)
     return StaticResult(found, worst.error, worst)

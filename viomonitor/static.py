@@ -13,20 +13,18 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m viomonitor.static", description="Static code error of a wrdata record.")
     parser.add_argument("record")
     parser.add_argument("--levels", type=int, default=16)
-    parser.add_argument("--per-level", type=int, default=3)
     parser.add_argument("--latency-ticks", type=float, default=LATENCY_TICKS)
     parser.add_argument("--tick-ns", type=float, default=62.5)
     parser.add_argument("--lsb-na", type=float, default=78.125)
     options = parser.parse_args(argv)
-    if options.levels < 1 or options.per_level < 2:
-        parser.error("--levels must be at least 1 and --per-level at least 2")
+    if options.levels < 1:
+        parser.error("--levels must be at least 1")
 
     try:
         record = read_record(options.record)
         result = measure_static(
             record,
             levels=options.levels,
-            per_level=options.per_level,
             latency_ticks=options.latency_ticks,
             tick=options.tick_ns * 1e-9,
             lsb=options.lsb_na * 1e-9,
@@ -38,11 +36,11 @@ def main(argv: list[str] | None = None) -> int:
     # report
     print(f"{'level':>5}  {'time_us':>9}  {'input_na':>9}  {'ideal':>5}  {'code':>4}  {'error':>5}")
     for level in result.levels:
-        for conversion in level.judged:
-            print(
-                f"{level.index:>5}  {conversion.valid_time * 1e6:>9.4f}  {conversion.current * 1e9:>9.2f}  "
-                f"{conversion.ideal:>5}  {conversion.code:>4}  {conversion.error:>5}"
-            )
+        conversion = level.judged
+        print(
+            f"{level.index:>5}  {conversion.valid_time * 1e6:>9.4f}  {conversion.current * 1e9:>9.2f}  "
+            f"{conversion.ideal:>5}  {conversion.code:>4}  {conversion.error:>5}"
+        )
     print(f"code_error_max = {result.code_error_max}")
     return 0
 
