@@ -190,7 +190,7 @@ The locked rows name the first benches below, and the project's own rows add the
 
 | Bench         | Form            | Circuit                                                                                         | State                |
 |---------------|-----------------|-------------------------------------------------------------------------------------------------|----------------------|
-| static        | deck and Python | whole converter with the sequencer in d_cosim, 16 DC levels at code centres, 3 conversions each | in the configuration |
+| static        | deck and Python | whole converter with the sequencer in d_cosim, 16 DC levels at code centres, each judged once   | in the configuration |
 | gain          | deck            | slice 1 with its real phases from the idle state, loaded by slice 2's S/H                       | in the configuration |
 | wake          | deck and Python | whole converter, PD falls at 1 us, input at code 120.5, every code flagged by VALID judged      | in the configuration |
 | powerdown     | deck            | whole converter with PD high, 10 uA lit and IREF on, VDDA current averaged over 2 us            | in the configuration |
