@@ -75,6 +75,44 @@ the 0.5 ns step and the real conveyor it runs and gives 1.9988 at tt
 (``signoff sim gain --corner tt``, scratch). The cause of the earlier stop
 was not isolated.
 
+1.6 Static deck cut
+-------------------
+
+The static deck held each of its 16 levels for three conversions and judged
+the last two, so it simulated 54.6 us and took 12 min 52 s at tt, more than
+twice the idle-core allowance of a static run. The deck now holds the first
+level through samples 0 and 1, and every later level steps half a period
+before its one sample, as the steps did before. Each level is therefore
+judged at exactly one conversion, and 23.6 us are simulated. The source, the
+step timing against the sampling instant, the clock and the sequencer are
+unchanged. Sample 0 is the first after power-down release and is not judged,
+because the wake bench judges that code. The measurement takes the last
+conversion of each run of equal input and needs exactly 16 runs, so a cut
+record or a split level fails.
+
+In the old record at tt the first conversion after each step already read
+the same code as the later ones. The one change within a level was code 36,
+which read 35 at the second of its three conversions. The judged codes at tt
+are the same in both decks.
+
+The runs are listed below (``signoff sim static``, schematic, the old deck at
+commit a1b4e80 and the new one at commit c8eee48). Wall times are for one
+ngspice run on a shared 8-core machine, whose load average was about 2 during
+the tt runs and 8 to 10 during the ss_cold run.
+
+=======  ==========  =========  ===========  ===========  ===========  ===================================
+Corner   Deck        Simulated  Time points  Wall time    Worst error  Codes off
+=======  ==========  =========  ===========  ===========  ===========  ===================================
+tt       old         54.6 us    70,822       12 min 52 s  1 LSB        44 to 124 one low
+tt       new         23.6 us    30,436       5 min 32 s   1 LSB        44 to 124 one low
+ss_cold  new         23.6 us    30,650       6 min 32 s   1 LSB        12 to 124 one high
+ff_hot   new         23.6 us    30,310       5 min 59 s   2 LSB        44 to 84 one low, 92 to 124 two low
+=======  ==========  =========  ===========  ===========  ===========  ===================================
+
+The bench's time-out is 45 minutes. The old deck took about 41 minutes a
+corner in a loaded CI run at commit fcf712b, which scales to about
+18 minutes for the new deck by its time points.
+
 2 Blocks
 ========
 
