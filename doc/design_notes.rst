@@ -281,6 +281,39 @@ These failures are met and not yet fixed. Each stands in signoff/pending.
   which says nothing about the converter. It listed none at tt before the
   bootstraps. A transient listing is needed.
 
+2.8 Comparator at the fast corners
+-----------------------------------
+
+The comparator bench made 4 wrong decisions of 12 at ff_hot, all of them
++20 nA read as D = 1, and none at tt or ss_cold (signoff sim, schematic,
+commit a1b4e80). In a copy of the run with the catch currents saved, the
+residue node rose only 0.3 mV during compare where the 20 nA should have
+moved it 1.4 mV, and the dump followed the node. Both catches conducted with
+the node near the dump level, XLN up to 124 nA and XLP 46 nA, and a DC
+sweep of the stage in its compare state gave a node conductance of 60 uS at
+ff_hot, 11 uS at tt and 1.7 uS at ss_cold. With the signal shunted, the
+first auto-zero switch's charge, which moved a1 by 1 mV, decided.
+
+The catches were placed by gates that follow vcn and vcp, while their
+leakage at the dump depends on their distance from it in units of the
+weak-inversion slope, which is steepest cold. No fixed gate could hold the
+catches off at ff_hot and keep the swing within 135 mV at tt, so each catch
+now takes its gate from a replica on a copy of the dump at its compare
+current. The lower catch then sits 0.30 V below the dump at ff_hot and
+about 0.24 V below at tt, and the sweep gives 11 uS at ff_hot, 6.6 uS at tt
+and 13 uS at ff, 85 C and 1.62 V, where the upper window is only 0.14 V. vcn
+was lowered by 70 mV so that XOC keeps room below the lower catch at ff_hot,
+with the output units still 64 mV above Vdsat at 60 uA there.
+
+At ff, 85 C and 1.62 V the first auto-zero switch moved a1 by 2.3 mV and the
+decision still failed. The second inverter now leaves auto-zero 9 to 17 ns
+after the first, so b1's answer to that charge is stored on XC2. The
+comparator bench then gives 0 wrong decisions at tt, ss_cold, ff_hot and
+ff_hot at 1.62 V, stage_swing 124.4 mV at tt and 122.8 mV at ff_hot,
+stage_kick 1.4 uV and 3.5 uV, and the doubling gain 1.99885 at tt (signoff
+sim, schematic, commit c7bd5cd). The sweeps were scratch runs and are not
+benches.
+
 3 Tools
 =======
 
