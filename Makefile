@@ -16,7 +16,11 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sequencer sequencer-cells sequencer-test convert test clean
+.DEFAULT_GOAL := all
+.PHONY: all sequencer sequencer-cells sequencer-test convert test clean
+
+# A deck needs the compiled sequencer, and the power deck its cell netlist.
+all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_cells.sp
 
 # ---------------------------------------------------------------------------
 # Python packages

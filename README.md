@@ -129,7 +129,7 @@ Decks simulate the sequencer RTL in Icarus through ngspice's d_cosim code model.
 
 Its inputs switch at vddd/2 and its outputs swing from 0 to vddd, where vddd is the global parameter that signoff sets for each corner. The node vddd is not loaded. Every bridge and gate has 0.2 ns edges, and a CLK edge reaches the outputs about 0.6 ns later. A deck must hold pd high from time 0, and the sequencer is then reset at about 1 ns. A deck can hold only one instance.
 
-The compiled design build/sequencer.vvp must exist before a deck runs, and `make` writes it. Decks name it as `$ROOT/build/sequencer.vvp`, which signoff resolves for its own runs. To run a deck by hand, replace $ROOT with the project's absolute path in copies of the deck and of the include file, and add `.param vddd=1.8`. The path must be all lower-case, because ngspice lower-cases sim_args.
+The compiled design build/sequencer.vvp must exist before a deck runs, and `make` writes it together with the cell netlist that the power deck includes. Decks name it as `$ROOT/build/sequencer.vvp`, which signoff resolves for its own runs. To run a deck by hand, replace $ROOT with the project's absolute path in copies of the deck and of the include file, and add `.param vddd=1.8`. The path must be all lower-case, because ngspice lower-cases sim_args.
 
 ```
 sed "s|\$ROOT|$PWD|g" benches/sequencer_cosim.inc > RUNDIR/seq.inc
@@ -171,7 +171,7 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 
 | Command               | Action                                                                                     |
 |-----------------------|--------------------------------------------------------------------------------------------|
-| `make`                | compiles the sequencer into build/sequencer.vvp for d_cosim                                |
+| `make`                | compiles the sequencer into build/sequencer.vvp for d_cosim and writes its cell netlist build/sequencer_cells.sp |
 | `make sequencer-test` | runs the sequencer testbench and reset test in Icarus                                      |
 | `make sequencer-cells` | synthesises the sequencer with Yosys and writes its netlist of kit cells to build/sequencer_cells.sp |
 | `make convert`        | simulates the static bench at tt and prints level, time, input, ideal code, code and error |
