@@ -182,7 +182,7 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, and `make test` passes it. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make test`.
 
-CI runs .ci/run in a fresh clone. It installs make, patch, git and ca-certificates from Debian and the Python packages from requirements.txt, stops with a message if ngspice, iverilog, vvp, yosys, signoff or python3 is missing or if PDK_ROOT does not point at the sky130A kit, runs `make test` and prints its wall time.
+CI runs .ci/run in a fresh clone. It installs make, patch, git and ca-certificates from Debian and the Python packages from requirements.txt, stops with a message if ngspice, iverilog, vvp, yosys, signoff or python3 is missing or if PDK_ROOT does not point at the sky130A kit, runs `make test`, and prints the wall time of each bench run, taken from its run folder under build/signoff, and its own wall time.
 
 ## 7 Verification
 
