@@ -80,7 +80,8 @@ was not isolated.
 
 The static deck held each of its 16 levels for three conversions and judged
 the last two, so it simulated 54.6 us and took 12 min 52 s at tt, more than
-twice the idle-core allowance of a static run. The deck now holds the first
+twice the 6-minute allowance of a static run on one idle core (viomonitor
+architecture, section 9). The deck now holds the first
 level through samples 0 and 1, and every later level steps half a period
 before its one sample, as the steps did before. Each level is therefore
 judged at exactly one conversion, and 23.6 us are simulated. The source, the
@@ -98,7 +99,7 @@ are the same in both decks.
 The runs are listed below (``signoff sim static``, schematic, the old deck at
 commit a1b4e80 and the new one at commit c8eee48). Wall times are for one
 ngspice run on a shared 8-core machine, whose load average was about 2 during
-the tt runs and 8 to 10 during the ss_cold run.
+the tt runs and between 1 and 10 during the others.
 
 =======  ==========  =========  ===========  ===========  ===========  ===================================
 Corner   Deck        Simulated  Time points  Wall time    Worst error  Codes off
@@ -106,8 +107,15 @@ Corner   Deck        Simulated  Time points  Wall time    Worst error  Codes off
 tt       old         54.6 us    70,822       12 min 52 s  1 LSB        44 to 124 one low
 tt       new         23.6 us    30,436       5 min 32 s   1 LSB        44 to 124 one low
 ss_cold  new         23.6 us    30,650       6 min 32 s   1 LSB        12 to 124 one high
+ff_hot   old         54.6 us    70,261       12 min 37 s  2 LSB        36 to 84 one low, 92 to 124 two low
 ff_hot   new         23.6 us    30,310       5 min 59 s   2 LSB        44 to 84 one low, 92 to 124 two low
 =======  ==========  =========  ===========  ===========  ===========  ===================================
+
+At ff_hot the worst error is 2 LSB in both decks. Code 36 read 35 at all
+three of its conversions in the old deck and reads 36 in the new one, where
+the conversion before it was at code 28. Its input lies within a fraction of
+an LSB of a transition that moves with the conversion before, as the tt run
+of the old deck also shows. Both readings are within 1 LSB.
 
 The bench's time-out is 45 minutes. The old deck took about 41 minutes a
 corner in a loaded CI run at commit fcf712b, which scales to about
