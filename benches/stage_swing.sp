@@ -22,12 +22,14 @@ XBIAS  iref  vbp  vcp  vcn  vcnm pdn pdb bst vdda 0 viomonitor_bias
 * ----------------------------------------------------------------------------
 * phases
 * ----------------------------------------------------------------------------
-* The S/H tracks for six ticks and holds from 375 ns. Tick 0 of the slice is
-* 375 to 437.5 ns, compare 437.5 to 500 ns and transfer 500 to 875 ns. The
-* sampling instant is 14 ticks after compare ends, at 1375 ns.
-Vsmp   smpin 0  pwl(0 {vdd} 375n {vdd} 375.2n 0)
-Vcmp   cmpin 0  pwl(0 0 437.5n 0 437.7n {vdd} 500n {vdd} 500.2n 0)
-Vxfr   xfrin 0  pwl(0 0 500n 0 500.2n {vdd} 875n {vdd} 875.2n 0)
+* The S/H holds for 250 ns first, so its bootstrap is charged before it
+* tracks, as after any earlier conversion. It tracks for six ticks and holds
+* from 625 ns. Tick 0 of the slice is 625 to 687.5 ns, compare 687.5 to 750 ns
+* and transfer 750 to 1125 ns. The sampling instant is 14 ticks after compare
+* ends, at 1625 ns.
+Vsmp   smpin 0  pwl(0 0 250n 0 250.2n {vdd} 625n {vdd} 625.2n 0)
+Vcmp   cmpin 0  pwl(0 0 687.5n 0 687.7n {vdd} 750n {vdd} 750.2n 0)
+Vxfr   xfrin 0  pwl(0 0 750n 0 750.2n {vdd} 1125n {vdd} 1125.2n 0)
 XDSH   smpin smp  smpb drn  drnb  smpl  vdda 0 viomonitor_phase_driver
 XDCO   cmpin cmp  cmpb cmps cmpsb az    vdda 0 viomonitor_phase_driver
 XDTO   xfrin xfr  xfrb xfrs xfrsb xfrl  vdda 0 viomonitor_phase_driver
@@ -39,6 +41,12 @@ XDTO   xfrin xfr  xfrb xfrs xfrsb xfrl  vdda 0 viomonitor_phase_driver
 * transfer, and the slice and converter wire loads.
 Iin    0     in   {10u + x}
 Rin    in    0    10meg
+
+* While the S/H holds, the input current goes to a dump like the one in the
+* stage before it.
+XIS    in    drnb ind  0  sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XID1   ind   ind  0    0  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XID2   ind   ind  0    0  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSH    in    g    smp  smpb drn vcn vdda 0 viomonitor_sample_hold wu=4 lu=4
 XST    g     res  d    db   cmps xfr xfrb pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
 XCMP   res   d    db   cmp  cmpb az vbp vcp vdda 0 viomonitor_comparator
@@ -81,15 +89,15 @@ save v(res) v(vbp) v(g) v(d) v(vdda)
 * x = 0: the node gains 20 uA during compare
 alterparam x = 0
 reset
-tran 0.1n 1400n
-meas tran clamp  find v(res) at=436n
-meas tran high   max  v(res) from=438n to=500n
-meas tran low    min  v(res) from=438n to=500n
-meas tran vbpa   find v(vbp) at=1375n
-meas tran vbpr   find v(vbp) at=436n
-meas tran vbplo  min  v(vbp) from=438n to=875n
-meas tran vbphi  max  v(vbp) from=438n to=875n
-meas tran da     find v(d)   at=510n
+tran 0.1n 1650n
+meas tran clamp  find v(res) at=686n
+meas tran high   max  v(res) from=688n to=750n
+meas tran low    min  v(res) from=688n to=750n
+meas tran vbpa   find v(vbp) at=1625n
+meas tran vbpr   find v(vbp) at=686n
+meas tran vbplo  min  v(vbp) from=688n to=1125n
+meas tran vbphi  max  v(vbp) from=688n to=1125n
+meas tran da     find v(d)   at=760n
 let up = high - clamp
 let down = clamp - low
 let swinga = (up gt down) * up + (up le down) * down
@@ -108,12 +116,12 @@ set vbp_first = $&vbpa
 * x = 20 uA: the node loses 20 uA during compare
 alterparam x = 20u
 reset
-tran 0.1n 1400n
-meas tran clamp  find v(res) at=436n
-meas tran high   max  v(res) from=438n to=500n
-meas tran low    min  v(res) from=438n to=500n
-meas tran vbpb   find v(vbp) at=1375n
-meas tran db     find v(d)   at=510n
+tran 0.1n 1650n
+meas tran clamp  find v(res) at=686n
+meas tran high   max  v(res) from=688n to=750n
+meas tran low    min  v(res) from=688n to=750n
+meas tran vbpb   find v(vbp) at=1625n
+meas tran db     find v(d)   at=760n
 let up = high - clamp
 let down = clamp - low
 let swingb = (up gt down) * up + (up le down) * down

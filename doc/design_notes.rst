@@ -297,30 +297,46 @@ The comparator bench made 4 wrong decisions of 12 at ff_hot, all of them
 commit a1b4e80). In a copy of the run with the catch currents saved, the
 residue node rose only 0.3 mV during compare where the 20 nA should have
 moved it 1.4 mV, and the dump followed the node. Both catches conducted with
-the node near the dump level, XLN up to 124 nA and XLP 46 nA, and a DC
-sweep of the stage in its compare state gave a node conductance of 60 uS at
-ff_hot, 11 uS at tt and 1.7 uS at ss_cold. With the signal shunted, the
-first auto-zero switch's charge, which moved a1 by 1 mV, decided.
+the node near the dump level, XLN up to 124 nA and XLP 46 nA, and a DC sweep
+of the stage in its compare state gave a node conductance of 60 uS at
+ff_hot, 11 uS at tt, 1.7 uS at ss_cold and 83 uS at ff, 85 C and 1.62 V.
+With the signal shunted, the first auto-zero switch's charge, which moved a1
+by 1 mV, decided.
 
-The catches were placed by gates that follow vcn and vcp, while their
-leakage at the dump depends on their distance from it in units of the
-weak-inversion slope, which is steepest cold. No fixed gate could hold the
-catches off at ff_hot and keep the swing within 135 mV at tt, so each catch
-now takes its gate from a replica on a copy of the dump at its compare
-current. The lower catch then sits 0.30 V below the dump at ff_hot and
-about 0.24 V below at tt, and the sweep gives 11 uS at ff_hot, 6.6 uS at tt
-and 13 uS at ff, 85 C and 1.62 V, where the upper window is only 0.14 V. vcn
-was lowered by 70 mV so that XOC keeps room below the lower catch at ff_hot,
-with the output units still 64 mV above Vdsat at 60 uA there.
+The catches were placed by gates that follow vcn and vcp, while their leakage
+at the dump depends on their distance from it in units of the weak-inversion
+slope, which is shallowest hot. Each catch now takes its gate from a replica
+on a copy of the dump at its compare current. The sweep then gives 13 uS at
+ff_hot, 7.7 uS at tt, 3.5 uS at ss_cold and 16 uS at ff, 85 C and 1.62 V,
+where only 0.14 V separates the dump from XPAC's edge. A catch further out
+leaks less but lets the node swing further in a full-scale compare, and
+stage_swing at tt sets the limit.
 
-At ff, 85 C and 1.62 V the first auto-zero switch moved a1 by 2.3 mV and the
-decision still failed. The second inverter now leaves auto-zero 9 to 17 ns
-after the first, so b1's answer to that charge is stored on XC2. The
-comparator bench then gives 0 wrong decisions at tt, ss_cold, ff_hot and
-ff_hot at 1.62 V, stage_swing 124.4 mV at tt and 122.8 mV at ff_hot,
-stage_kick 1.4 uV and 3.5 uV, and the doubling gain 1.99885 at tt (signoff
-sim, schematic, commit c7bd5cd). The sweeps were scratch runs and are not
-benches.
+At ff_hot and at ff, 85 C and 1.62 V the first auto-zero switch still moved
+a1 by 1 to 2.3 mV, against about 1 mV of signal. That switch is now w=0.6
+with a w=0.42 dummy, and XC1 is 10 x 10 um. Releasing the second inverter's
+auto-zero some 10 ns after the first cancelled the charge in the comparator
+bench but failed in the converter, because a residue of a few uA saturates
+the first stage before the second is released, and static then read codes up
+to 102 off at tt (commit c7bd5cd, reverted). A first cut also lowered vcn by
+70 mV, which took codes 116 and 124 two low at tt, and was reverted.
+
+The stage_swing bench started its S/H tracking at time 0 with uncharged
+bootstraps and gave no figure at ss_cold. It now holds for 250 ns first,
+with the input current sent to a bench dump, and gives figures at every
+corner.
+
+The runs are listed below (signoff sim, schematic, the design of this note).
+
+=========================  ==========  ==========  ==========================
+Bench                      tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========================
+comparator (wrong)         0           0           0, and 0 at 1.62 V
+stage_swing                113.7 mV    49.1 mV     125.4 mV
+stage_kick                 1.4 uV      0.6 uV      3.5 uV
+=========================  ==========  ==========  ==========================
+
+The sweeps were scratch runs and are not benches.
 
 3 Tools
 =======

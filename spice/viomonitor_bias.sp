@@ -44,16 +44,14 @@ XPC2   vcp   vcp  pc   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as=0.
 XNC    vcp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * vcn line
-* The diode puts the lvt cascode sources 60 to 90 mV above the Vdsat of the
-* output units at 60 uA, the least room they need, so the cascodes keep as
-* much room as the node's lower catch needs at ff_hot (XOC's edge 0.61 V).
+* Narrow diode puts the lvt cascode sources near 0.46 V
 XPN    vcn   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.2 l=4 ad=0.35 as=0.35 pd=2.98  ps=2.98
+XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * vcnm line
 * The matched slices' own cascode line (R21), for now a copy of the vcn diode
 XPNM   vcnm  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNNM   vcnm  vcnm vss  vss  sky130_fd_pr__nfet_01v8     w=1.2 l=4 ad=0.35 as=0.35 pd=2.98  ps=2.98
+XNNM   vcnm  vcnm vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * power-down clamps
 XSR    iref  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

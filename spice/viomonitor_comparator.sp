@@ -9,34 +9,25 @@
 * starves at ss_cold, where its two Vgs add up to VDDA. The lvt input auto-zeroes
 * near 0.65 V, which leaves the az switch about 1 V of drive.
 * The a1 dummy is sized from simulation, because the switch's charge does not
-* split evenly between a1 and the driven b1.
-XC1    res   a1   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* split evenly between a1 and the driven b1. What the dummy leaves is an
+* offset whose sign changes over the corners, so the switch is near minimum
+* and XC1 is twice the area that the 20 nA alone needs. With w=0.84 and a
+* 7 x 7 um XC1, the first switch moved a1 by 1 mV at ff_hot and 2.3 mV at ff,
+* 85 C and 1.62 V, against about 1 mV of signal at the node there.
+XC1    res   a1   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XP1    p1    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1C   b1    vcp  p1   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1    b1    a1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA1    a1    az   b1   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XA1D   a1    azb  a1   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XA1    a1    az   b1   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XA1D   a1    azb  a1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage
 XC2    b1    a2   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XP2    p2    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2C   b2    vcp  p2   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2    b2    a2   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA2    a2    az2  b2   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XA2D   a2    azb2 a2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* second stage released late
-* The second stage leaves auto-zero 9 to 17 ns after the first (ff_hot to
-* ss_cold), once b1 has answered the first switch's charge, so that step is
-* stored on XC2 and cancelled at every corner. At ff, 85 C and 1.62 V the
-* first switch moved a1 by 2.3 mV, and with a 1 ns stagger b1 was still moving
-* when the second switch opened, so b2 tripped high for both signs of 20 nA.
-XY1P   az1b  az   vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XY1N   az1b  az   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XY2P   az2   az1b vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XY2N   az2   az1b vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XY3P   azb2  az2  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XY3N   azb2  az2  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA2    a2    az   b2   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA2D   a2    azb  a2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * dummy drive
 XZP    azb   az   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -58,22 +58,22 @@ XDD2   dump  dump vss  vss  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.1
 * swing limiter
 * Each catch drains to the dump and takes its gate from a replica that sits on
 * a copy of the dump at its compare current, so its distance from the dump
-* follows the slope of weak inversion at every corner and temperature. At
-* ff_hot XLN takes 20 uA 0.30 V below the dump and XLP 0.24 V above it, and
-* the node's conductance at the dump level is 11 uS. Catches whose gates
-* followed vcn and vcp passed 1 to 2 uA at the dump there, and their 60 uS
-* shunted the 20 nA that the comparator must resolve.
+* follows the slope of weak inversion over corners and temperature. At ff_hot
+* XLN takes 20 uA 0.29 V below the dump and XLP 0.23 V above it, and the
+* node's conductance at the dump level is 13 uS, against 60 uS with catches
+* whose gates followed vcn and vcp. XOC then leaves saturation by up to 76 mV
+* in a full-scale compare at ff_hot, which stage_kick covers.
 XLN    dump  gx   res  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLP    dump  gpx  res  vdda sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * catch references
 * XRD runs at the current density of the dump units at 30 uA. XRN and XRP
-* carry about 1.3 and 1 uA, and their widths set how far each catch sits
-* from the dump.
+* carry about 1.3 and 1 uA, and their widths against their catches' set how
+* far each catch sits from the dump.
 XRDS   dr    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD    dr    dr   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRNS   gs    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRN    gs    gs   dr   vss  sky130_fd_pr__nfet_01v8_lvt w=176 l=0.15 ad=51.0 as=51.0 pd=352.6 ps=352.6
+XRN    gs    gs   dr   vss  sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.1 as=37.1 pd=256.6 ps=256.6
 XRP    gps   gps  dr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRPS   gps   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
