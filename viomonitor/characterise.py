@@ -421,16 +421,20 @@ def transient_parameters(table: dict[str, np.ndarray]) -> dict:
         flip = (max(ones) + min(zeros)) / 2
         resolution = (max(max(ones), min(zeros)) - min(max(ones), min(zeros))) / 2
 
-        # sender's sources at the sampling instant against the quiet operating point
-        order = sorted(settled, key=lambda i: CODES_UA[i])
+        # sender's sources at the sampling instant against the quiet operating
+        # point, averaged over the settled conversions of each code
+        codes = sorted({CODES_UA[i] for i in settled})
         senders[kind] = {
             "decision_error_a": float(-flip),
             "decision_resolution_a": float(resolution),
-            "codes_a": [CODES_UA[i] * 1e-6 for i in order],
+            "codes_a": [code * 1e-6 for code in codes],
         }
         for name, vector in (("first", "pa"), ("pedestal", "pi"), ("second", "pr")):
             quiet = float(table[f"i(vmt{vector}{sender})"][0])
-            senders[kind][f"{name}_shift_a"] = [rows[i][f"{name}_a"] - quiet for i in order]
+            senders[kind][f"{name}_shift_a"] = [
+                float(np.mean([rows[i][f"{name}_a"] for i in settled if CODES_UA[i] == code])) - quiet
+                for code in codes
+            ]
     return {"receivers": receivers, "senders": senders}
 
 
