@@ -6,18 +6,21 @@
 .include $ROOT/spice/viomonitor_slice_matched.sp
 .include $ROOT/spice/viomonitor_adc.sp
 
-.param vdd=1.8 vddd=1.8 cpd=2p
+.param vdd=1.8 vddd=1.8 cpd=2p settle_ticks=80 boost_ticks=32
 
 * ----------------------------------------------------------------------------
 * supplies and phases
 * ----------------------------------------------------------------------------
-* pd_analog falls at 1 us and boost is high for the sequencer's 16 ticks. The
-* slices stay idle with their nodes clamped, so the lines see every gate of
-* the converter but no phase kicks.
+* pd_analog falls at 1 us and boost is high for the sequencer's boost count.
+* The slices stay idle with their nodes clamped, so the lines see every gate
+* of the converter but no phase kicks.
 Vdda   vdda  0  {vdd}
 Vpd    pds   0  pwl(0 {vddd} 1u {vddd} 1.0002u 0)
 Rpd    pds   pd_analog 50
-Vbst   bsts  0  pwl(0 0 1u 0 1.0002u {vddd} 2u {vddd} 2.0002u 0)
+Vbst   bsts  0  pwl(0 0 1u 0 1.0002u {vddd} {1u + boost_ticks*62.5n} {vddd}
++                   {1.0002u + boost_ticks*62.5n} 0)
+Vcnt   count 0  {1u + settle_ticks*62.5n}
+Rcnt   count 0  1meg
 Rbst   bsts  boost 50
 Rlow   low   0    50
 Vlow   low   0    0
@@ -41,7 +44,7 @@ XADC   iin iref pd_analog boost low low low low low
 * One PMOS unit with its share of a stage cascode, and one NMOS unit with the
 * S/H cascode, each into a fixed 0.9 V, read what a slice draws from the lines.
 Vpm    pm    0    0.9
-XPU    pu    xadc.vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPU    pu    xadc.vbp vdda vdda sky130_fd_pr__pfet_01v8     w=72 l=18 ad=20.88 as=20.88 pd=144.6 ps=144.6
 XPUC   pm    xadc.vcp pu   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 Vnm    nm    0    0.9
 XNU    nu    iref 0    0    sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -50,15 +53,17 @@ XNUC   nm    xadc.vcn nu   0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as
 .control
 set num_threads=1
 option method=gear
-save i(vpm) i(vnm)
+save i(vpm) i(vnm) v(count)
 tran 5n 12u
 
-* The first sampling instant ends the 48-tick count, 3 us after release, at
-* 4 us. The final value is the average of the last 2 us.
+* The first sampling instant ends the settling count after release. The final
+* value is the average of the last 2 us.
+let count_from = v(count)[0] - 10n
+let count_to = v(count)[0] + 10n
 meas tran ip_final avg i(vpm) from=10u to=12u
 meas tran in_final avg i(vnm) from=10u to=12u
-meas tran ip_count avg i(vpm) from=3.99u to=4.01u
-meas tran in_count avg i(vnm) from=3.99u to=4.01u
+meas tran ip_count avg i(vpm) from=$&count_from to=$&count_to
+meas tran in_count avg i(vnm) from=$&count_from to=$&count_to
 let error_p = abs(ip_count / ip_final - 1) * 100
 let error_n = abs(in_count / in_final - 1) * 100
 let error_max = max(error_p, error_n)

@@ -13,7 +13,7 @@
 * supplies, clock and power-down
 * ----------------------------------------------------------------------------
 * PD falls at 1 us and the sequencer releases the analog part at the clock
-* edge of 1.09375 us, so the first code is expected near 7.4 us and two more
+* edge of 1.09375 us, so the first code is expected near 9.4 us and two more
 * follow within the run.
 Vdda   vdda  0  {vdd}
 Vddd   vddd  0  {vddd}
@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
-tran 2n 9.8u
+tran 2n 11.8u
 wrdata wake.txt v(pd) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
 .endc
 .end

@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module viomonitor_sequencer #(
-    parameter int SETTLE_TICKS = 48,  // W: release edge to first sampling instant, >= 1
-    parameter int BOOST_TICKS  = 16,  // bias fast-start length after release
+    parameter int SETTLE_TICKS = 80,  // W: release edge to first sampling instant, >= 1
+    parameter int BOOST_TICKS  = 32,  // bias fast-start length after release
     parameter int SYNC_STAGES  = 2    // pd synchroniser length, at least 2
 ) (
     input  logic       clk,

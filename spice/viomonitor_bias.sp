@@ -1,57 +1,105 @@
 * ----------------------------------------------------------------------------
 * viomonitor_bias.sp    reference mirror and bias line generator
 * ----------------------------------------------------------------------------
-.subckt viomonitor_bias iref vbp vcp vcn vcnm pd pdb boost vdda vss
+.subckt viomonitor_bias iref vbp vcp vcn vcnm pd pdb boost vdda vss wb=72 lb=18
 
 * reference diode
 * The IREF node is the gate line of the sinks below and of nothing outside
 * this block. W=16 L=8 keeps Vdsat near 0.15 V at ss_cold, so the sinks under
-* vbp, whose drains sit at only 0.23 V there, stay saturated and long.
+* vbp, whose drains sit at only 0.22 V there, stay saturated and long.
 XNREF  nref  iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNREFC iref  vcn  nref vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XNREFC iref  vcn  nref vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbp line
-* Diode of two PMOS units at 20 uA, so the 5 pF line settles with a 40 ns time constant.
-* Its cascode holds the units at the drain voltage of every copy.
+* Ten units of the array's geometry at 10 uA each, so that every big source
+* carries the diode's density. wb and lb must equal those of
+* viomonitor_sources. The cascode holds the units at the copies' drain level.
 XNP1   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNP2   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPP1   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPP2   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPPC   vbp   vcp  pp   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNP3   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNP4   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNP5   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNP6   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNP7   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNP8   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNP9   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNP10  vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPP1   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP2   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP3   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP4   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP5   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP6   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP7   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP8   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP9   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP10  pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPPC   vbp   vcp  pp   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * fast-start leg
-* While boost is high, four more sinks and four more diode units join the vbp
-* diode at its own current density, so the line slews three times faster
-* towards the same voltage.
-XNB1   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNB2   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNB3   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNB4   nboost iref vss vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSB    vbp   boost nboost vss sky130_fd_pr__nfet_01v8   w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB1   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB2   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB3   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB4   pboost vbp vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPBC   cboost vcp pboost vdda sky130_fd_pr__pfet_01v8   w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSBP   vbp   boost cboost vss sky130_fd_pr__nfet_01v8   w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* While boost is high, ten more sinks and ten w=36.6 l=9.2 units, which carry
+* the big unit's current within 0.2% at every corner, form a second diode on
+* vbb and join vbp through a transmission gate. The sinks' gates are switched
+* rather than their drains, and vbb is parted from vbp before it moves, so the
+* end of boost leaves no charge on iref or vbp. Drain switching kicked vbp by
+* 8 mV at the end of boost.
+XNB1   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB2   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB3   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB4   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB5   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB6   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB7   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB8   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB9   vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB10  vbb   gnb  vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XGNP   gnb   boost iref vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGNO   gnb   boostb vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB1   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB2   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB3   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB4   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB5   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB6   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB7   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB8   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB9   pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPB10  pboost vbb  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XPBC   vbb   vcp  pboost vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XGBU   vbb   boost vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTGN   vbp   boost vbb  vss  sky130_fd_pr__nfet_01v8     w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTGP   vbp   boostb vbb  vdda sky130_fd_pr__pfet_01v8     w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XIBP   boostb boost vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIBN   boostb boost vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* iref precharge
+* In power-down the capacitor charges to VDDA, and on release it shares its
+* charge with the iref line, which takes iref to 0.6 to 0.7 V within 0.1 us.
+* It stays on iref while the converter runs, so nothing is switched later.
+XCPR   pre   vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XPRC   pre   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRS   iref  pdb  pre  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcp line
 * A unit in series with a narrow cascode replica puts vcp 40 to 160 mV above
 * VSS. At ss_cold the copies' units then keep about 50 mV above Vdsat, with
 * XNC in triode, which only lowers the replica's current.
-XPC1   pc    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPC2   vcp   vcp  pc   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC1   pc    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPC2   vcp   vcp  pc   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC    vcp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * vcn line
 * Narrow diode puts the lvt cascode sources near 0.46 V
-XPN    vcn   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+XPN    vcn   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The follower lifts vcn during boost, so the reference cascode conducts
+* before vbp has fallen. Without it iref overshot by 0.15 V and vbp undershot.
+XVB    vdda  boost vcn  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcnm line
-* The matched slices' own cascode line (R21), for now a copy of the vcn diode
-XPNM   vcnm  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNNM   vcnm  vcnm vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+* The matched slices' own cascode line
+XPNM   vcnm  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNNM   vcnm  vcnm vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
 XSR    iref  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

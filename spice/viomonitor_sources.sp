@@ -2,7 +2,7 @@
 * viomonitor_sources.sp    common-centroid PMOS source array on vbp
 * ----------------------------------------------------------------------------
 .subckt viomonitor_sources cpo cpi pa1 pi1 pr1 pa2 pi2 pr2 pa3 pi3 pr3 pa4 pi4 pr4
-+ pa5 pi5 pr5 pa6 pi6 pr6 pa7 pi7 pr7 vbp vdda wb=8 lb=2 ws=8 ls=2
++ pa5 pi5 pr5 pa6 pi6 pr6 pa7 pi7 pr7 vbp vdda wb=72 lb=18 ws=24 ls=6
 
 * Every unit is one 10 uA source with its own instance, so each takes its own
 * mismatch draw. wb and lb size the units of the conveyor and slices 1 to 3,

@@ -215,6 +215,7 @@ module sequencer_tb;
   sequencer_lane #(.W(48),  .B(16), .SEED(16'hACE1)) lane48  (.clk(clk), .pd(pd));
   sequencer_lane #(.W(20),  .B(5),  .SEED(16'h1D0F)) lane20  (.clk(clk), .pd(pd));
   sequencer_lane #(.W(100), .B(0),  .SEED(16'hBEEF)) lane100 (.clk(clk), .pd(pd));
+  sequencer_lane #(.W(80),  .B(32), .SEED(16'h7A3C)) lane80  (.clk(clk), .pd(pd));
 
   // Wait for n rising edges, then move to the middle of a tick plus an offset.
   task automatic ticks(input int n, input realtime offset);
@@ -246,11 +247,11 @@ module sequencer_tb;
     wait (lane48.codes >= c + 20);
     ticks(20, 1.0);
 
-    $display("codes checked: W=48 %0d, W=20 %0d, W=100 %0d",
-             lane48.codes, lane20.codes, lane100.codes);
+    $display("codes checked: W=48 %0d, W=20 %0d, W=100 %0d, W=80 %0d",
+             lane48.codes, lane20.codes, lane100.codes, lane80.codes);
     // make sequencer-test reads these two lines
-    $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks);
-    $display("failures = %0d", lane48.failures + lane20.failures + lane100.failures);
+    $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks + lane80.checks);
+    $display("failures = %0d", lane48.failures + lane20.failures + lane100.failures + lane80.failures);
     $finish(0);
   end
 
