@@ -2,11 +2,13 @@
 * viomonitor_sources.sp    common-centroid PMOS source array on vbp
 * ----------------------------------------------------------------------------
 .subckt viomonitor_sources cpo cpi pa1 pi1 pr1 pa2 pi2 pr2 pa3 pi3 pr3 pa4 pi4 pr4
-+ pa5 pi5 pr5 pa6 pi6 pr6 pa7 pi7 pr7 vbp vdda wb=72 lb=18 ws=24 ls=6
++ pa5 pi5 pr5 pa6 pi6 pr6 pa7 pi7 pr7 vbp vdda wb=72 lb=18 ws=36.6 ls=9.2
 
 * Every unit is one 10 uA source with its own instance, so each takes its own
 * mismatch draw. wb and lb size the units of the conveyor and slices 1 to 3,
-* ws and ls those of slices 4 to 7.
+* which share the vbp diode's geometry. ws and ls size those of slices 4 to 7,
+* a quarter of the area, and w=36.6 l=9.2 carries the big unit's current
+* within 0.35% at tt, ss_cold and ff_hot.
 *
 * Instances follow the placement, four rows of fourteen. Each pair of rows is
 * point-symmetric about its centre, so every group of even count has its
