@@ -32,8 +32,9 @@ CODES_UA = (1, 1, 19, 19, 1, 1, 6, 6, 14, 14, 9, 9, 11, 11)
 PAIRS       = {"small": (1, 2), "matched": (3, 4)}
 GATE_COPIES = {"small": (1, "small"), "matched": (3, "matched")}
 
-# Node currents of the threshold probes, in A
-PROBES_A = (40e-9, -40e-9, 20e-9, -20e-9, 10e-9, -10e-9, 5e-9, -5e-9)
+# Node currents of the threshold probes, in A. They grow threefold, because
+# the decision error at ff_hot lies beyond 160 nA.
+PROBES_A = tuple(sign * 15e-9 * 3**step for step in range(5) for sign in (1, -1))
 
 # Nominal currents of the array's outputs: conveyor, then 2 Ib + Ra, Ib, Rb
 NOMINAL = {"cpo": 50e-6, "cpi": 20e-6, "pa": 40e-6, "pi": 10e-6, "pr": 20e-6}
