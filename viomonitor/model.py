@@ -200,6 +200,8 @@ class Pipeline:
         self.conveyor_tau = 0.0
         self.tracking_tau = lambda held: 0.0
         self.first_noise = 0.0
+        self.first_gain_error = 0.0
+        self.first_offset = 0.0
         if self.dynamic:
             self._add_dynamics(parameters)
 
@@ -208,6 +210,8 @@ class Pipeline:
         tracking = parameters["tracking"]
         self.tracking_tau = _curve(tracking["held_a"], tracking["tau_s"])
         self.first_noise = parameters["sampling_noise_a"]["first"]
+        self.first_gain_error = parameters["receivers"]["small"]["gain_error"]
+        self.first_offset = parameters["receivers"]["small"]["offset_a"]
         for k, stage in enumerate(self.slices, start=1):
             sender = parameters["senders"][kind(k)]
             stage.decision_error = sender["decision_error_a"]
@@ -234,7 +238,7 @@ class Pipeline:
             held = self.conveyor(current - self.conveyor_tau * rate)
             gain = (self.conveyor(current + 1e-9) - self.conveyor(current - 1e-9)) / 2e-9
             held -= self.tracking_tau(held) * gain * rate
-            x = held - IB
+            x = (1 + self.first_gain_error) * held - IB + self.first_offset
             if noise is not None:
                 x += self.first_noise * noise.standard_normal()
 
