@@ -289,6 +289,111 @@ These failures are met and not yet fixed. Each stands in signoff/pending.
   which says nothing about the converter. It listed none at tt before the
   bootstraps. A transient listing is needed.
 
+2.8 Model and characterisation
+------------------------------
+
+The model bench runs ``python3 -m viomonitor.characterise`` and then
+``python3 -m viomonitor.model`` on the parameter file that the first writes.
+The characterisation writes its own decks into the run folder, each with the
+corner's header and the cell netlist, and stops with an error when a deck
+fails or a figure cannot be read. Every run simulates the operating-point
+deck. The nominal run of a corner adds the transient and small-signal decks,
+so a mismatch sample keeps one draw for all of its parameters and stays
+within half a minute. The decks are listed below.
+
+============  ==========  ===========================================================  =========================================
+Deck          Runs        Circuit                                                      Parameters
+============  ==========  ===========================================================  =========================================
+operating     every run   bias, source array with an ammeter on each output, conveyor  mirror error e_k over 10 to 30 uA held,
+                          with the photodiode model into S/H 1, slices 2 to 7 fed      A_k, B_k, Rb_k, conveyor output against
+                          Ib + x; every S/H tracking with its switch gates driven      photocurrent, mean unit current of each
+                          0.88 VDDA above its line, every stage in compare with its    array class
+                          node held at its own dump level; x from 0 to 20 uA
+transient     nominal     own bias and array; a small sender in position 1 into a      h, q and s (rise and fall) of each
+                          matched receiver and a matched sender in position 3 into a   receiving kind; c and the A, B and Rb
+                          small receiver; sender gates at bench levels taken from the  shifts at the sampling instant of each
+                          operating deck; odd-half phases through phase drivers; 14    sending kind
+                          conversions at x = 1, 19, 6, 14, 9 and 11 uA, each twice,
+                          and 10 threshold probes from 15 nA to 1.2 uA either way
+small_signal  nominal     operating deck with an AC photocurrent; .ac at 1 MHz at 0,   conveyor pole, tracking tau(I) of S/H 1,
+                          5 and 10 uA; .noise of the gates of S/H 1, 2 and 4           sampling noise of S/H 1 with the
+                                                                                       conveyor and of a matched and a small S/H
+============  ==========  ===========================================================  =========================================
+
+The model reads like the equations of the architecture, section 8. A slice's
+mirror error is interpolated in its held current, and the R14 shifts in the
+sender's x. Each transfer takes h, q, s and n of the S/H that receives it, and
+S/H 1 takes those of a small S/H. The conveyor's pole and S/H 1's tracking
+lag enter as delays of the input, tau dI/dt. The sampling noise is an
+estimate: the gate noise of a tracking S/H from ``.noise``, integrated from
+1 kHz to 10 GHz and turned into current by the memory's gm. DNL comes from
+a noiseless ramp of 32,768 points from -5% to 105% of full scale, SNDR from
+4096 points at -1 dBFS and 2039/4096 of the sample rate with the noise.
+
+The nominal figures are listed below, from ``signoff sim model`` at each
+corner (schematic, array units w=72 l=18 and w=36.6 l=9.2, matched mirror
+units w=10 l=10). The times are for one core of a loaded machine.
+
+===========================  ===========  ===========  ===========
+Figure                       tt           ss_cold      ff_hot
+===========================  ===========  ===========  ===========
+dnl_max_lsb                  0.073        0.238        2.385
+dnl_min_lsb                  -0.017       -0.217       -1
+missing codes                0            0            4
+sndr_db                      40.04        40.17        38.20
+decision error c             30 nA        30 nA        0.81 uA
+mirror error at 20 uA        0.03%        0.03%        0.20%
+S/H 1 sampling noise         42 nA        45 nA        42 nA
+S/H 1 tracking tau at 20 uA  3.9 ns       3.3 ns       4.3 ns
+conveyor pole tau            19.8 ns      17.0 ns      22.1 ns
+run time                     1.7 min      1.5 min      1.6 min
+===========================  ===========  ===========  ===========
+
+The mismatch figures below come from ``signoff sim model --corner tt
+--samples 40`` on the same netlist. A sample took 16.7 s of ngspice on
+average (21.8 s at most) and about 2.5 s of model, with two samples running
+at once.
+
+=============================  =====================  ==========
+Figure                         40 samples at tt       Limit
+=============================  =====================  ==========
+dnl_max_lsb                    0.062 to 0.750         0.75
+dnl_min_lsb                    -0.479 to -0.032       -0.75
+missing codes                  0                      0
+slice 2 mirror ratio, sigma    0.218%                 0.14%
+slice 3 mirror ratio, sigma    0.181%                 0.14%
+array unit, sigma              0.134%                 0.1%
+=============================  =====================  ==========
+
+The largest DNL, 0.7498 LSB at code 64 of sample 22, comes from slice 2's
+mirror 0.50% high, 2.3 sigma out. The DNL rows are met by 0.0002 LSB only,
+and without the nominal run's dynamic terms, which add 0.07 LSB at tt.
+
+The following failures and limits were met.
+
+* A sender whose gate moved at the end of tick 7 put 0.5 to 0.9 uA into the
+  small receiver's held current, because the step reached the line after the
+  gate switch had opened and before the drain switch had. The gate now moves
+  in tick 15.
+* At ff_hot both senders decide 0 for node currents down to -405 nA and 1
+  at -1.2 uA, so the decision error is 0.81 uA with a resolution of 0.4 uA.
+  This is the comparator failure at the fast corner (R25). It moves the
+  mid-scale edges by several LSB, and the model gives 2.4 LSB of DNL, four
+  missing codes and 38.2 dB. The comparator must be mended.
+* The decision error is 30 nA at tt and ss_cold against the 20 nA of the
+  budget, resolved to 15 nA at tt and 10 nA at ss_cold.
+* The sampling noise of S/H 1 with the conveyor is about 42 nA rms, 0.27 of
+  an internal LSB, against some 7 nA in the budget, and it holds SNDR near
+  40 dB at every corner. A matched S/H alone gives 7 nA and a small one
+  18 nA. The conveyor's share was not separated.
+* Every mirror reads 0.20% high at ff_hot against 0.03% at tt. The cause is
+  not isolated; the lvt cascodes sit closest to their saturation edges at
+  ff_hot.
+* The mismatch samples carry the operating points only, because a transient
+  deck of its own costs another 15 s of model loading per run. Charge
+  injection, decision error, settling and the R14 shifts therefore enter the
+  nominal runs and not the 40 samples of the DNL and missing-code rows.
+
 3 Tools
 =======
 
