@@ -367,7 +367,8 @@ array unit, sigma              0.134%                 0.1%
 
 The largest DNL, 0.7498 LSB at code 64 of sample 22, comes from slice 2's
 mirror 0.50% high, 2.3 sigma out. The DNL rows are met by 0.0002 LSB only,
-and without the nominal run's dynamic terms, which add 0.07 LSB at tt.
+and without the nominal run's dynamic terms, which take the nominal DNL at
+tt from 0.056 to 0.073 LSB.
 
 The following failures and limits were met.
 
@@ -379,7 +380,9 @@ The following failures and limits were met.
   at -1.2 uA, so the decision error is 0.81 uA with a resolution of 0.4 uA.
   This is the comparator failure at the fast corner (R25). It moves the
   mid-scale edges by several LSB, and the model gives 2.4 LSB of DNL, four
-  missing codes and 38.2 dB. The comparator must be mended.
+  missing codes and 38.2 dB. With the decision error set to zero the same
+  parameters give 0.075 and -0.123 LSB and 40.13 dB. The comparator must be
+  mended.
 * The decision error is 30 nA at tt and ss_cold against the 20 nA of the
   budget, resolved to 15 nA at tt and 10 nA at ss_cold.
 * The sampling noise of S/H 1 with the conveyor is about 42 nA rms, 0.27 of
