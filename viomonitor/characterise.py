@@ -27,10 +27,9 @@ RUN_TIMEOUT_S = 600
 # is settled and the first is a step from the level before, both ways.
 CODES_UA = (1, 1, 19, 19, 1, 1, 6, 6, 14, 14, 9, 9, 11, 11)
 
-# Sender and receiver positions of the two transient pairs, and the
-# operating-part slice whose gate sets each sender's code
-PAIRS       = {"small": (1, 2), "matched": (3, 4)}
-GATE_COPIES = {"small": (1, "small"), "matched": (3, "matched")}
+# Sender and receiver positions of the two transient pairs. The operating
+# deck's slice in the sender's position gives the gate level of each code.
+PAIRS = {"small": (1, 2), "matched": (3, 4)}
 
 # Node currents of the threshold probes, in A. They grow threefold, because
 # the decision error at ff_hot lies beyond 160 nA.
@@ -267,7 +266,7 @@ def operating_part() -> list[str]:
 
 def operating_vectors() -> list[str]:
     vectors = ["i(vc)"] + [f"i(vr{k})" for k in range(1, SLICES + 1)]
-    vectors += [f"v(xs{k}.g)" for k in sorted({k for k, _ in GATE_COPIES.values()} | set(NOISE_AT))]
+    vectors += [f"v(xs{k}.g)" for k in sorted({sender for sender, _ in PAIRS.values()} | set(NOISE_AT))]
     return vectors + [f"i(vm{name})" for name in ARRAY_NAMES]
 
 
@@ -355,17 +354,20 @@ def window(table: dict[str, np.ndarray], name: str, start: float, stop: float) -
     return float(np.trapezoid(table[name][inside], time_axis[inside]) / (time_axis[inside][-1] - time_axis[inside][0]))
 
 
-def conversion_figures(table: dict[str, np.ndarray], sender: int, receiver: int, count: int) -> list[dict]:
+def conversion_figures(table: dict[str, np.ndarray], sender: int, receiver: int, count: int, supply: float) -> list[dict]:
     """Per conversion: decision, delivered and held currents, sources at sampling."""
     rows = []
     for index in range(count):
         begin = START + index * PERIOD
         sampling = (begin + 7.3 * TICK, begin + 7.9 * TICK)
         holding = (begin + 10 * TICK, begin + 15.5 * TICK)
-        output = lambda span: window(table, f"i(vmtpa{receiver})", *span) - window(table, f"i(vrt{receiver})", *span)
+        def output(span: tuple[float, float]) -> float:
+            return window(table, f"i(vmtpa{receiver})", *span) - window(table, f"i(vrt{receiver})", *span)
+
+        latched = window(table, f"v(td{sender})", begin + 3 * TICK, begin + 6 * TICK)
         rows.append(
             {
-                "decision": int(window(table, f"v(td{sender})", begin + 3 * TICK, begin + 6 * TICK) > 0.5 * float(os.environ["SIGNOFF_VDD"])),
+                "decision": int(latched > supply / 2),
                 "delivered_a": window(table, f"i(vt{sender})", *sampling),
                 "tracked_a": output(sampling) / 2,
                 "held_a": output(holding) / 2,
@@ -377,14 +379,14 @@ def conversion_figures(table: dict[str, np.ndarray], sender: int, receiver: int,
     return rows
 
 
-def transient_parameters(table: dict[str, np.ndarray]) -> dict:
+def transient_parameters(table: dict[str, np.ndarray], supply: float) -> dict:
     """h, q and s of each receiving S/H kind; decision error and R14 shifts of each sender."""
     count = len(CODES_UA)
     settled = [index for index in range(1, count) if CODES_UA[index] == CODES_UA[index - 1]]
     steps = [index for index in range(1, count) if CODES_UA[index] != CODES_UA[index - 1]]
     receivers, senders = {}, {}
     for kind, (sender, receiver) in PAIRS.items():
-        rows = conversion_figures(table, sender, receiver, count + len(PROBES_A))
+        rows = conversion_figures(table, sender, receiver, count + len(PROBES_A), supply)
         for i in settled:
             expected = int(CODES_UA[i] > 10)
             if rows[i]["decision"] != expected:
@@ -447,7 +449,7 @@ def sender_gates(table: dict[str, np.ndarray]) -> dict[str, list[float]]:
     """
     x = table["v-sweep"] * 1e-6
     gates = {}
-    for kind, (k, _) in GATE_COPIES.items():
+    for kind, (k, _) in PAIRS.items():
         gate = table[f"v(xs{k}.g)"]
         held = table["i(vc)"] if k == 1 else IB + x
         node = table[f"i(vr{k})"]
@@ -472,10 +474,6 @@ def sender_gates(table: dict[str, np.ndarray]) -> dict[str, list[float]]:
 PROBE_HZ   = 1e6
 NOISE_AT   = (1, 2, 4)
 PHOTO_UA   = (0.0, 5.0, 10.0)
-
-
-def small_signal_vectors() -> list[str]:
-    return ["ph_c", "ph_g"]
 
 
 def small_signal_control() -> list[str]:
@@ -590,7 +588,8 @@ def characterise(settings: dict[str, str]) -> dict:
     if nominal:
         gates = sender_gates(operating)
         seconds["transient"] = run_deck("transient", transient_deck(settings, gates), folder)
-        parameters |= transient_parameters(read_table(folder / "transient.txt", transient_vectors()))
+        transient = read_table(folder / "transient.txt", transient_vectors())
+        parameters |= transient_parameters(transient, float(settings["SIGNOFF_VDD"]))
         seconds["small_signal"] = run_deck("small_signal", small_signal_deck(settings), folder)
         parameters |= small_signal_parameters(folder, operating)
     parameters["run_seconds"] = {name: round(value, 1) for name, value in seconds.items()}
