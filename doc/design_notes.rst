@@ -346,7 +346,7 @@ mirror error at 20 uA        0.03%        0.03%        0.20%
 S/H 1 sampling noise         42 nA        45 nA        42 nA
 S/H 1 tracking tau at 20 uA  3.9 ns       3.3 ns       4.3 ns
 conveyor pole tau            19.8 ns      17.0 ns      22.1 ns
-run time                     1.7 min      1.5 min      1.6 min
+run time                     1.7 min      1.6 min      1.6 min
 ===========================  ===========  ===========  ===========
 
 The mismatch figures below come from ``signoff sim model --corner tt
@@ -384,7 +384,7 @@ The following failures and limits were met.
   parameters give 0.075 and -0.123 LSB and 40.13 dB. The comparator must be
   mended.
 * The decision error is 30 nA at tt and ss_cold against the 20 nA of the
-  budget, resolved to 15 nA at tt and 10 nA at ss_cold.
+  budget, resolved to 15 nA.
 * The sampling noise of S/H 1 with the conveyor is about 42 nA rms, 0.27 of
   an internal LSB, against some 7 nA in the budget, and it holds SNDR near
   40 dB at every corner. A matched S/H alone gives 7 nA and a small one
