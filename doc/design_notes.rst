@@ -388,7 +388,11 @@ The following failures and limits were met.
 * The sampling noise of S/H 1 with the conveyor is about 42 nA rms, 0.27 of
   an internal LSB, against some 7 nA in the budget, and it holds SNDR near
   40 dB at every corner. A matched S/H alone gives 7 nA and a small one
-  18 nA. The conveyor's share was not separated.
+  18 nA. In a scratch copy of the ss_cold small-signal deck, S/H 1's gate
+  noise was 0.29 mV rms integrated from 1 kHz and the same from 100 kHz,
+  against 0.12 mV for a small S/H on a bench current, so the conveyor's
+  broadband output noise within S/H 1's tracking bandwidth (tau 3 to 5 ns)
+  makes most of it.
 * Every mirror reads 0.20% high at ff_hot against 0.03% at tt. The cause is
   not isolated; the lvt cascodes sit closest to their saturation edges at
   ff_hot.
