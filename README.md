@@ -211,7 +211,7 @@ The photodiode bench model is a current source in parallel with cpd (2 pF by def
 
 The sequencer testbench runs three sequencers side by side, with SETTLE_TICKS of 48, 20 and 100 and BOOST_TICKS of 16, 5 and 0. Each has an ideal pipeline whose latches are unknown while they regenerate and for any sample taken before release. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
 
-pytest covers the code reader, the static and wake measurements, the DNL, INL and SNDR measurements, the pipeline model and its parameter file, and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail. DNL and INL are taken against the endpoint fit, and SNDR from a coherent record without a window, with DC and the signal bin left out of the noise.
+pytest covers the code reader, the static and wake measurements, the DNL, INL and SNDR measurements, the pipeline model and its parameter file, the readers of the characterisation decks and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail. DNL and INL are taken against the endpoint fit, and SNDR from a coherent record without a window, with DC and the signal bin left out of the noise.
 
 ## 8 Files
 
