@@ -21,12 +21,13 @@ Rpwd   pds   pd   50
 * ----------------------------------------------------------------------------
 * reference and photodiode
 * ----------------------------------------------------------------------------
-* Sample 0 (4.09375 us) sees 1.25 uA and sample 1 (5.09375 us) 3.75 uA,
-* both below mid-scale, so D1 is 0 for both and Rb stays out of the difference.
+* The first settled samples come 80 ticks after release. Sample 0 (6.09375 us)
+* sees 1.25 uA and sample 1 (7.09375 us) 3.75 uA, both below mid-scale, so D1
+* is 0 for both and Rb stays out of the difference.
 Iref   vdda  iref 10u
 Rref   vdda  iref 10meg
 Cref   iref  0    1p
-Ipd    iin   0    pwl(0 1.25u 4.59375u 1.25u 4.60375u 3.75u)
+Ipd    iin   0    pwl(0 1.25u 6.59375u 1.25u 6.60375u 3.75u)
 Cpd    iin   0    {cpd}
 Rdark  iin   0    1g
 
@@ -65,13 +66,13 @@ XSEQ   clk pd d1 d2 0 0 0 0 0 pd_analog boost reset_odd compare_odd transfer_odd
 .control
 set num_threads=1
 save i(vin) i(vres) v(d1)
-tran 0.5n 5.7u
-meas tran in_a  avg i(vin)  from=4.03375u to=4.08875u
-meas tran in_b  avg i(vin)  from=5.03375u to=5.08875u
-meas tran res_a avg i(vres) from=4.53375u to=4.58875u
-meas tran res_b avg i(vres) from=5.53375u to=5.58875u
-meas tran d1_a  find v(d1)  at=4.3u
-meas tran d1_b  find v(d1)  at=5.3u
+tran 0.5n 7.7u
+meas tran in_a  avg i(vin)  from=6.03375u to=6.08875u
+meas tran in_b  avg i(vin)  from=7.03375u to=7.08875u
+meas tran res_a avg i(vres) from=6.53375u to=6.58875u
+meas tran res_b avg i(vres) from=7.53375u to=7.58875u
+meas tran d1_a  find v(d1)  at=6.3u
+meas tran d1_b  find v(d1)  at=7.3u
 let gain = (res_a - res_b) / (in_b - in_a)
 echo "stage1_gain = $&gain"
 .endc

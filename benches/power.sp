@@ -53,13 +53,14 @@ XSEQ   clk pd d1 d2 d3 d4 d5 d6 d7 pd_analog boost reset_odd compare_odd transfe
 * analysis
 * ----------------------------------------------------------------------------
 * The supplies are averaged over the four conversions sampled from 5.59375 us
-* on. The codes presented at 6.9 to 9.9 us must all read 126 or 127 at full
-* scale, or no figure is printed, because the current of a converter that
-* does not convert is no answer.
+* on, the first ones after the 80-tick settling count. Their codes, presented
+* at 8.9 to 11.9 us, must all read 126 or 127 at full scale, or no figure is
+* printed, because the current of a converter that does not convert is no
+* answer.
 .control
 set num_threads=1
 save i(vima) i(vimd) v(vddd) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 10.05u
+tran 2n 12.05u
 meas tran ima avg i(vima) from=5.59375u to=9.59375u
 meas tran imd avg i(vimd) from=5.59375u to=9.59375u
 
@@ -68,14 +69,14 @@ let logic = v(vddd) / 2
 let flag = v(valid) gt logic
 let word = (v(code6) gt logic) * 64 + (v(code5) gt logic) * 32 + (v(code4) gt logic) * 16
 +        + (v(code3) gt logic) * 8 + (v(code2) gt logic) * 4 + (v(code1) gt logic) * 2 + (v(code0) gt logic)
-meas tran valid_a find flag at=6.9375u
-meas tran valid_b find flag at=7.9375u
-meas tran valid_c find flag at=8.9375u
-meas tran valid_d find flag at=9.9375u
-meas tran code_a  find word at=6.9375u
-meas tran code_b  find word at=7.9375u
-meas tran code_c  find word at=8.9375u
-meas tran code_d  find word at=9.9375u
+meas tran valid_a find flag at=8.9375u
+meas tran valid_b find flag at=9.9375u
+meas tran valid_c find flag at=10.9375u
+meas tran valid_d find flag at=11.9375u
+meas tran code_a  find word at=8.9375u
+meas tran code_b  find word at=9.9375u
+meas tran code_c  find word at=10.9375u
+meas tran code_d  find word at=11.9375u
 let flagged = valid_a * valid_b * valid_c * valid_d
 let full = (code_a ge 126) * (code_b ge 126) * (code_c ge 126) * (code_d ge 126)
 echo "power codes $&code_a $&code_b $&code_c $&code_d, valid $&valid_a $&valid_b $&valid_c $&valid_d"
