@@ -394,12 +394,17 @@ The following failures and limits were met.
   broadband output noise within S/H 1's tracking bandwidth (tau 3 to 5 ns)
   makes most of it.
 * Every mirror reads 0.20% high at ff_hot against 0.03% at tt. The cause is
-  not isolated; the lvt cascodes sit closest to their saturation edges at
+  not isolated. The lvt cascodes sit closest to their saturation edges at
   ff_hot.
-* The mismatch samples carry the operating points only, because a transient
-  deck of its own costs another 15 s of model loading per run. Charge
-  injection, decision error, settling and the R14 shifts therefore enter the
-  nominal runs and not the 40 samples of the DNL and missing-code rows.
+* The mismatch samples carry the operating points only, because the
+  transient deck alone takes about 70 s, against half a minute for a whole
+  sample. Charge injection, decision error, settling and the R14 shifts
+  therefore enter the nominal runs and not the 40 samples of the DNL and
+  missing-code rows.
+
+With the matched stage's output units 3% short (the lu of its stage
+instance, in a scratch copy at tt), the nominal run reads mirror errors of
+3.06% in slices 2 and 3 and gives 35.2 dB, so sndr_nyquist sees that slip.
 
 3 Tools
 =======
