@@ -243,6 +243,126 @@ These failures are met and not yet fixed. Each stands in signoff/pending.
   which says nothing about the converter. It listed none at tt before the
   bootstraps. A transient listing is needed.
 
+2.8 Source array and bias
+-------------------------
+
+Every pedestal and reference of the conveyor and the seven slices now sits in
+one cell, ``viomonitor_sources``, on vbp. The stage keeps its cascodes and
+steering and takes its units through the ports pa (four units, 2 Ib + Ra), pi
+(one unit, Ib) and pr (two units, Rb). The conveyor takes five units on cpo
+and two on cpi. Each unit is its own instance, so it takes its own mismatch
+draw, and the instances follow four point-symmetric rows of fourteen. With
+the first-cut unit (w=8 l=2) in the array, ``gain`` gave 1.9979,
+``comparator`` 0 wrong decisions and ``conveyor_dc`` the same figures as
+before at tt (signoff sim, schematic).
+
+The conveyor, slices 1 to 3 and the ten units of the vbp diode use w=72 l=18.
+Slices 4 to 7 use a quarter of that area. The candidates were measured
+against a big unit in one scratch operating point of the final bias, each
+unit with a cascode of the stage's density into 0.9 V. The table gives the
+small unit's current over the big unit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Small unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - w=8 l=2
+     - 1.1541
+     - 1.1137
+     - 1.1823
+   * - w=18.4 l=4.6
+     - 1.0555
+     - 1.0292
+     - 1.0769
+   * - w=24 l=6
+     - 1.0289
+     - 1.0158
+     - 1.0395
+   * - w=36 l=9.2
+     - 0.9834
+     - 0.9820
+     - 0.9849
+   * - w=36.6 l=9.2
+     - 0.9996
+     - 0.9979
+     - 1.0011
+
+w=36.6 l=9.2 was taken, because its ratio moves by 0.32% over the corners
+and sits within 0.21% of 1 at each. A big unit copy carries 10.10 uA at tt,
+9.94 uA at ss_cold and 10.18 uA at ff_hot for the bench's 10 uA IREF source
+with its 10 MOhm.
+
+The headroom of the sources was taken at ss_cold in a scratch operating point
+that swept the cascode drain. A big or small unit with a cascode of the
+stage's density (4 um for 10 uA) keeps 50 mV above Vdsat on both devices up
+to 1.12 V, and with the conveyor's density (8 um for 10 uA) up to 1.15 V. The
+unit itself has 54 mV there, set by vcp. The dump sits at 1.00 V for 50 uA
+and an S/H input at 0.92 V for 30 uA, so the clamped node and the transfer
+levels are inside. During compare the node rises towards XPAC's edge until
+the upper catch holds it, where the margin falls below 50 mV, as before.
+
+The matched slices' mirror unit is the parameter pair wu, lu of
+``viomonitor_slice_matched``, now w=10 l=10, and the benches that load a
+slice with a matched S/H use the same pair. On vcnm, a copy of the vcn
+diode, a scratch operating point of the matched S/H at 30 uA and its output
+units at 60 uA gives at ss_cold 179 mV above Vdsat on the memory, 186 mV on
+the output units and 344 mV on the S/H cascode. ``sh_tracking`` (signoff
+sim, schematic) gives the matched S/H 0.0004% rising and 0.0142% falling at
+ss_cold and 0.0125% and 0.0179% at ff_hot. The row's figure is the small
+S/H's, 0.0329% at ss_cold and 0.1236% at ff_hot.
+
+The first bias with the array failed in these ways (``bias_settling``,
+signoff sim, schematic, ss_cold unless stated).
+
+* With a 100 uA diode of big units and a fast-start leg switched at the
+  drains, the lines settled to 0.05% only 4.76 us after release. The iref
+  line, which only IREF charges, took 0.6 us to reach the sinks' threshold.
+  A 5 pF capacitor charged to VDDA in power-down now shares its charge with
+  iref on release and stays on the line.
+* Switching the leg's sink drains moved their gate charge out of iref, and
+  switching its diode drains moved the diode units' channel charge into vbp,
+  8 mV at the end of boost. The leg is now a diode on its own line vbb,
+  joined to vbp through a transmission gate, with the sinks' gates switched.
+* The reference cascode's gate vcn follows vbp, so iref overshot by up to
+  0.27 V on release and vbp undershot to 0.168 V against its final 0.221 V.
+  A follower now lifts vcn while boost is high. Tying the cascode's gate to
+  iref instead left the reference near triode and the copies 2.5 to 45% high
+  (scratch operating point).
+* A leg of twenty units settled in 4.47 us and a boost of 40 ticks in
+  4.19 us, against 3.87 us for ten units and 32 ticks, in runs made before
+  slices 4 to 7 took their final units.
+
+With the final bias the lines settle within 0.05% 3.96 us after release at
+tt, 4.03 us at ss_cold and 3.66 us at ff_hot. SETTLE_TICKS is 80 (5 us),
+which leaves 0.97 us at ss_cold, and BOOST_TICKS is 32. The count is a
+multiple of 16 so that the sampling instants keep their place in the
+conversion.
+
+The vcp, vcn and vcnm references were units of w=8 l=2 on vbp. Against the
+big diode they ran 15 to 18% high, lifted vcn by 67 mV at ff_hot and left the
+output cascode with too little room, and ``gain`` read 1.9936 there. They
+are now small array units. Runs that moved slice 1's source current by 15%
+or gave it w=8 l=2 units had recovered the gain, while more diode current
+or later samples had not, which pointed at the node levels.
+
+The figures below come from signoff sim on the schematic at the final state
+of this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain (stage1_gain)
+     - 1.9979
+     - 1.9979
+     - 1.9959
+
 3 Tools
 =======
 

@@ -8,7 +8,7 @@
 * this block. W=16 L=8 keeps Vdsat near 0.15 V at ss_cold, so the sinks under
 * vbp, whose drains sit at only 0.22 V there, stay saturated and long.
 XNREF  nref  iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNREFC iref  vcn  nref vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREFC iref  vcr  nref vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbp line
 * Ten units of the array's geometry at 10 uA each, so that every big source
@@ -83,7 +83,8 @@ XPRS   iref  pdb  pre  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.
 * vcp line
 * XPC1, XPN and XPNM are units of the array's small class, which carries the
 * diode's density. With w=8 l=2 they ran 15 to 18% high, which lifted vcn by
-* 67 mV at ff_hot and took the doubling gain there to 1.9936.
+* 67 mV at ff_hot and took the doubling gain there to 1.9936. XPR keeps
+* w=8 l=2 on purpose, for the higher vcr.
 * A unit in series with a narrow cascode replica puts vcp 40 to 160 mV above
 * VSS. At ss_cold the copies' units then keep about 50 mV above Vdsat, with
 * XNC in triode, which only lowers the replica's current.
@@ -95,9 +96,16 @@ XNC    vcp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64
 * Narrow diode puts the lvt cascode sources near 0.46 V
 XPN    vcn   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
 XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The follower lifts vcn during boost, so the reference cascode conducts
-* before vbp has fallen. Without it iref overshot by 0.15 V and vbp undershot.
-XVB    vdda  boost vcn  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcr line
+* The reference cascode has its own gate line, about 50 mV above vcn, which
+* puts nref where the copies come closest to IREF. On vcn itself the copies
+* ran 0.14% higher at tt and the code at 120.5 read 118. The follower lifts
+* vcr during boost, so the reference cascode conducts before vbp has fallen.
+* Without it iref overshot by up to 0.27 V and vbp undershot.
+XPR    vcr   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNR    vcr   vcr  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVB    vdda  boost vcr  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcnm line
 * The matched slices' own cascode line
@@ -110,5 +118,6 @@ XSP    vbp   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.
 XSC    vcp   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN    vcn   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNM   vcnm  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNR   vcr   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends viomonitor_bias
