@@ -451,44 +451,47 @@ a noiseless ramp of 32,768 points from -5% to 105% of full scale, SNDR from
 4096 points at -1 dBFS and 2039/4096 of the sample rate with the noise.
 
 The nominal figures are listed below, from ``signoff sim model`` at each
-corner (schematic, array units w=72 l=18 and w=36.6 l=9.2, matched mirror
-units w=10 l=10). The times are for one core of a loaded machine.
+corner at commit 6c3bed2 (schematic, array units w=72 l=18 and w=36.6
+l=9.2, matched mirror units w=10 l=10). The times are for one core of a
+loaded machine.
 
 ===========================  ===========  ===========  ===========
 Figure                       tt           ss_cold      ff_hot
 ===========================  ===========  ===========  ===========
-dnl_max_lsb                  0.073        0.238        2.385
-dnl_min_lsb                  -0.017       -0.217       -1
+dnl_max_lsb                  0.086        0.260        2.419
+dnl_min_lsb                  -0.008       -0.203       -1
 missing codes                0            0            4
-sndr_db                      40.04        40.17        38.20
+sndr_db                      40.04        40.21        38.27
 decision error c             30 nA        30 nA        0.81 uA
-mirror error at 20 uA        0.03%        0.03%        0.20%
+slice 2 mirror error, 20 uA  0.03%        0.04%        0.20%
 S/H 1 sampling noise         42 nA        45 nA        42 nA
-S/H 1 tracking tau at 20 uA  3.9 ns       3.3 ns       4.3 ns
+S/H 1 tracking tau, 20 uA    3.9 ns       3.3 ns       4.4 ns
 conveyor pole tau            19.8 ns      17.0 ns      22.1 ns
-run time                     1.7 min      1.6 min      1.6 min
+small against base units     -0.08%       -0.43%       +0.09%
+run time                     1.6 min      1.6 min      1.6 min
 ===========================  ===========  ===========  ===========
 
 The mismatch figures below come from ``signoff sim model --corner tt
---samples 40`` on the same netlist. A sample took 16.7 s of ngspice on
-average (21.8 s at most) and about 2.5 s of model, with two samples running
+--samples 40`` on the same netlist. A sample took 16.4 s of ngspice on
+average (24.2 s at most) and about 2.5 s of model, with two samples running
 at once.
 
 =============================  =====================  ==========
 Figure                         40 samples at tt       Limit
 =============================  =====================  ==========
-dnl_max_lsb                    0.062 to 0.750         0.75
-dnl_min_lsb                    -0.479 to -0.032       -0.75
+dnl_max_lsb                    0.062 to 0.495         0.75
+dnl_min_lsb                    -0.359 to -0.039       -0.75
 missing codes                  0                      0
-slice 2 mirror ratio, sigma    0.218%                 0.14%
-slice 3 mirror ratio, sigma    0.181%                 0.14%
-array unit, sigma              0.134%                 0.1%
+slice 2 mirror ratio, sigma    0.168%                 0.14%
+slice 3 mirror ratio, sigma    0.207%                 0.14%
+array unit, sigma              0.106%                 0.1%
 =============================  =====================  ==========
 
-The largest DNL, 0.7498 LSB at code 64 of sample 22, comes from slice 2's
-mirror 0.50% high, 2.3 sigma out. The DNL rows are met by 0.0002 LSB only,
-and without the nominal run's dynamic terms, which take the nominal DNL at
-tt from 0.056 to 0.073 LSB.
+The DNL rows hold by the draw. On the netlist one commit earlier the same
+seeds gave 0.761 LSB at code 64 of sample 22, from slice 2's mirror 0.50%
+high, and the ratio sigmas read 0.219% and 0.181%, because a changed netlist
+draws its devices differently. The samples also leave out the nominal run's
+dynamic terms, which take the nominal DNL at tt from 0.073 to 0.086 LSB.
 
 The following failures and limits were met.
 
@@ -500,8 +503,8 @@ The following failures and limits were met.
   at -1.2 uA, so the decision error is 0.81 uA with a resolution of 0.4 uA.
   This is the comparator failure at the fast corner (R25). It moves the
   mid-scale edges by several LSB, and the model gives 2.4 LSB of DNL, four
-  missing codes and 38.2 dB. With the decision error set to zero the same
-  parameters give 0.075 and -0.123 LSB and 40.13 dB. The comparator must be
+  missing codes and 38.3 dB. With the decision error set to zero the same
+  parameters give 0.123 and -0.084 LSB and 40.16 dB. The comparator must be
   mended.
 * The decision error is 30 nA at tt and ss_cold against the 20 nA of the
   budget, resolved to 15 nA.
