@@ -308,8 +308,9 @@ The matched slices' mirror unit is the parameter pair wu, lu of
 ``viomonitor_slice_matched``, now w=10 l=10, and the benches that load a
 slice with a matched S/H use the same pair. On vcnm, a copy of the vcn
 diode, a scratch operating point of the matched S/H at 30 uA and its output
-units at 60 uA gives at ss_cold 179 mV above Vdsat on the memory, 186 mV on
-the output units and 344 mV on the S/H cascode. ``sh_tracking`` (signoff
+units at 60 uA gives at ss_cold 148 mV above Vdsat on the memory, 155 mV on
+the output units, 376 mV on the S/H cascode and 220 mV on the output
+cascode with the node at 0.744 V. ``sh_tracking`` (signoff
 sim, schematic) gives the matched S/H 0.0004% rising and 0.0142% falling at
 ss_cold and 0.0125% and 0.0179% at ff_hot. The row's figure is the small
 S/H's, 0.0329% at ss_cold and 0.1236% at ff_hot.
@@ -335,11 +336,15 @@ signoff sim, schematic, ss_cold unless stated).
   4.19 us, against 3.87 us for ten units and 32 ticks, in runs made before
   slices 4 to 7 took their final units.
 
-With the final bias the lines settle within 0.05% 3.96 us after release at
-tt, 4.03 us at ss_cold and 3.66 us at ff_hot. SETTLE_TICKS is 80 (5 us),
-which leaves 0.97 us at ss_cold, and BOOST_TICKS is 32. The count is a
+With the final bias the lines settle within 0.05% 3.92 us after release at
+tt, 4.17 us at ss_cold and 3.58 us at ff_hot. SETTLE_TICKS is 80 (5 us),
+which leaves 0.83 us at ss_cold, and BOOST_TICKS is 32. The count is a
 multiple of 16 so that the sampling instants keep their place in the
-conversion.
+conversion, and the gain, wake and power benches take their samples after
+it. The static deck still steps its first level 5.5 us after release, so
+with this count its first level holds only one conversion and the deck
+stops with a record error. The static figure below comes from a scratch
+copy of that deck with every level 2 us later.
 
 The vcp, vcn and vcnm references were units of w=8 l=2 on vbp. Against the
 big diode they ran 15 to 18% high, lifted vcn by 67 mV at ff_hot and left the
@@ -347,6 +352,15 @@ output cascode with too little room, and ``gain`` read 1.9936 there. They
 are now small array units. Runs that moved slice 1's source current by 15%
 or gave it w=8 l=2 units had recovered the gain, while more diode current
 or later samples had not, which pointed at the node levels.
+
+With vcn back at its old level the reference cascode, which also sat on vcn,
+moved nref down, the copies rose by 0.14% at tt, and ``wake`` read code 118
+for an input at 120.5 (signoff sim, schematic), one code lower than before.
+The reference cascode now has its own line vcr from a w=8 l=2 unit, about
+50 mV above vcn, which also carries the start-up follower. ``wake`` then
+reads 119 and ``gain`` keeps 1.9959 at ff_hot. The converter still reads
+one code low above code 36 at tt, mostly because the bench's IREF source
+has 10 MOhm to VDDA, which adds 1% to the reference.
 
 The figures below come from signoff sim on the schematic at the final state
 of this section.

@@ -110,16 +110,16 @@ CODE is presented at the edge that starts tick 5 of period p+3, 53 ticks (3.31 u
 
 ### 4.2 Wake-up
 
-PD high resets every register of the sequencer at once. Its falling edge passes two synchroniser flip-flops, the last of which drives pd_analog. The release edge is therefore the second rising CLK edge after PD falls. Wake-up then runs in the order below, with the sequencer's default parameters SETTLE_TICKS = 48 and BOOST_TICKS = 16.
+PD high resets every register of the sequencer at once. Its falling edge passes two synchroniser flip-flops, the last of which drives pd_analog. The release edge is therefore the second rising CLK edge after PD falls. Wake-up then runs in the order below, with the sequencer's default parameters SETTLE_TICKS = 80 and BOOST_TICKS = 32, both set from bias_settling at ss_cold.
 
 | Event                                                  | Ticks after release | Time after release |
 |--------------------------------------------------------|---------------------|--------------------|
 | pd_analog falls, boost rises, the phase counter starts | 0                   | 0                  |
-| boost falls, the bias fast-start leg turns off         | 16                  | 1.0 us             |
-| first settled sampling instant                         | 48                  | 3.0 us             |
-| first VALID                                            | 101                 | 6.31 us            |
+| boost falls, the bias fast-start leg turns off         | 32                  | 2.0 us             |
+| first settled sampling instant                         | 80                  | 5.0 us             |
+| first VALID                                            | 133                 | 8.31 us            |
 
-The counter starts at tick (16 - SETTLE_TICKS mod 16) mod 16, which is tick 0 here, so the end of a tick 15 falls exactly SETTLE_TICKS ticks after release. The phases run from the release edge, so the pipeline flushes while the bias settles. The six code presentations that come before the first settled sample reaches the output are dropped, with VALID low and CODE left at 0. Counted from the RTL, and checked tick by tick by the sequencer testbench, the first valid code comes 102 to 103 ticks after the fall of PD, 6.38 to 6.44 us, against the specification's 10 us. The stretch goal of 5 us needs SETTLE_TICKS of 24 or less.
+The counter starts at tick (16 - SETTLE_TICKS mod 16) mod 16, which is tick 0 here, so the end of a tick 15 falls exactly SETTLE_TICKS ticks after release. The phases run from the release edge, so the pipeline flushes while the bias settles. The eight code presentations that come before the first settled sample reaches the output are dropped, with VALID low and CODE left at 0. Counted from the RTL, and checked tick by tick by the sequencer testbench, the first valid code comes 134 to 135 ticks after the fall of PD, 8.38 to 8.44 us, against the specification's 10 us. The bias lines settle within 0.05% about 4 us after release at every corner, so the count leaves about 1 us of margin and is kept a multiple of 16. The stretch goal of 5 us needs SETTLE_TICKS of 24 or less.
 
 A PD pulse of any length, even shorter than a tick, restarts the whole sequence.
 
@@ -142,10 +142,11 @@ Each block is one SPICE file and one signoff cell, except the parents, which dec
 | Cell                     | File                              | Function                                                               | Budget at tt              |
 |--------------------------|-----------------------------------|------------------------------------------------------------------------|---------------------------|
 | viomonitor_conveyor      | spice/viomonitor_conveyor.sp      | regulated NMOS common gate holding IIN at 0.5 V, sources Ib + 2 Iin    | 60 uA (76 uA measured)    |
-| viomonitor_bias          | spice/viomonitor_bias.sp          | NMOS diode on IREF, weighted PMOS source array, counted fast-start leg | 160 uA                    |
+| viomonitor_bias          | spice/viomonitor_bias.sp          | NMOS diode on IREF, 100 uA vbp diode of array units, cascode lines, counted fast-start leg, iref precharge | 160 uA |
+| viomonitor_sources       | spice/viomonitor_sources.sp       | common-centroid PMOS array on vbp with every pedestal and reference of the conveyor and the slices | no own current |
 | viomonitor_sample_hold   | spice/viomonitor_sample_hold.sp   | NMOS memory with lvt cascode, bootstrapped gate and drain switches     | 10 to 30 uA               |
 | viomonitor_bootstrap     | spice/viomonitor_bootstrap.sp     | gate drive that holds an NMOS switch about VDDA above its input line   | switching only            |
-| viomonitor_stage         | spice/viomonitor_stage.sp         | four output units on the held gate, PMOS sources, Iref steered by D, residue swing limited during compare | 50 to 70 uA |
+| viomonitor_stage         | spice/viomonitor_stage.sp         | four output units on the held gate, cascodes of its array sources, Iref steered by D, residue swing limited during compare | 50 to 70 uA |
 | viomonitor_comparator    | spice/viomonitor_comparator.sp    | MIM coupling, two auto-zeroed lvt stages with PMOS loads on the bias lines, buffer, regenerative latch | 10 uA (9.5 uA measured) |
 | viomonitor_phase_driver  | spice/viomonitor_phase_driver.sp  | phase buffer from VDDA, gate switch opens before drain switch          | 30 uA                     |
 | viomonitor_slice         | spice/viomonitor_slice.sp         | S/H, stage and comparator with small units (slices 1 and 4 to 7)       | 70 uA                     |
@@ -201,7 +202,7 @@ The locked rows name the first benches below, and the project's own rows add the
 | comparator    | deck            | stage, comparator and next S/H on one residue node, plus and minus 20 nA after full-scale residues | project row       |
 | stage_swing   | deck            | S/H, stage and comparator at x = 0 and 20 uA, compare swing and vbp at the sampling instant     | project rows         |
 | slice_op      | deck            | operating point of every S/H and stage device at 10 to 30 uA, transfer and clamp states         | project rows         |
-| bias_settling | deck            | bias lines loaded by the whole converter, copies read at the end of the 48-tick count           | project row          |
+| bias_settling | deck            | bias lines loaded by the whole converter, copies read at the end of the settling count           | project row          |
 | model         | command         | characterisation deck of the bias, conveyor and slices, then the Python model                   | not yet written      |
 | agreement     | command         | whole converter on a 32-point ramp, then the model at the same corner                           | not yet written      |
 | sequencer     | command         | sequencer testbench and reset test in Icarus                                                    | make target only     |
@@ -209,7 +210,7 @@ The locked rows name the first benches below, and the project's own rows add the
 
 The photodiode bench model is a current source in parallel with cpd (2 pF by default) and 1 GOhm. IREF comes from a 10 uA source with 10 MOhm and 1 pF. CLK and PD reach the sequencer through 50 Ohm with 0.2 ns edges.
 
-The sequencer testbench runs three sequencers side by side, with SETTLE_TICKS of 48, 20 and 100 and BOOST_TICKS of 16, 5 and 0. Each has an ideal pipeline whose latches are unknown while they regenerate and for any sample taken before release. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
+The sequencer testbench runs four sequencers side by side, with SETTLE_TICKS of 48, 20, 100 and 80 and BOOST_TICKS of 16, 5, 0 and 32. Each has an ideal pipeline whose latches are unknown while they regenerate and for any sample taken before release. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
 
 pytest covers the code reader, the static and wake measurements and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail.
 
