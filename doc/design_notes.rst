@@ -530,9 +530,14 @@ The following failures and limits were met.
   against 0.12 mV for a small S/H on a bench current, so the conveyor's
   broadband output noise within S/H 1's tracking bandwidth (tau 3 to 5 ns)
   makes most of it.
-* Every mirror reads 0.20% high at ff_hot against 0.03% at tt. The cause is
-  not isolated. The lvt cascodes sit closest to their saturation edges at
-  ff_hot.
+* Every mirror reads 0.20% high at ff_hot against 0.03% at tt. The excess
+  is a near-constant 85 nA of output current, so it is an offset of the
+  held current and not a ratio. An ``op`` of a scratch copy of the ff_hot
+  operating deck at x = 10 uA puts 20.036 uA into the memory for 20 uA in:
+  11.9 nA through each bootstrap's XBS into the line, fed by the off
+  pull-up XPGP through XPGN, and 11.9 nA through the off drain changeover
+  XSH into dn. All three are l=0.15 devices. Longer or stacked devices there
+  would remove it.
 * The mismatch samples carry the operating points only, because the
   transient deck alone takes about 70 s, against half a minute for a whole
   sample. Charge injection, decision error, settling and the R14 shifts
