@@ -534,10 +534,11 @@ The following failures and limits were met.
   is a near-constant 85 nA of output current, so it is an offset of the
   held current and not a ratio. An ``op`` of a scratch copy of the ff_hot
   operating deck at x = 10 uA puts 20.036 uA into the memory for 20 uA in:
-  11.9 nA through each bootstrap's XBS into the line, fed by the off
-  pull-up XPGP through XPGN, and 11.9 nA through the off drain changeover
-  XSH into dn. All three are l=0.15 devices. Longer or stacked devices there
-  would remove it.
+  11.9 nA through each bootstrap's XBS into the line, 8.9 nA of it from
+  the off pull-up XPGP through XPGN, and 11.9 nA through the off drain
+  changeover XSH into dn. These are l=0.15 devices, and longer or stacked
+  ones there would remove most of it. The bootstrap gates were driven by
+  bench sources in that run, which feed the rest.
 * The mismatch samples carry the operating points only, because the
   transient deck alone takes about 70 s, against half a minute for a whole
   sample. Charge injection, decision error, settling and the R14 shifts
