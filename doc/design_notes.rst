@@ -460,7 +460,9 @@ sender's x. Each transfer takes h, q, s and n of the S/H that receives it, and
 S/H 1 takes those of a small S/H. The conveyor's pole and S/H 1's tracking
 lag enter as delays of the input, tau dI/dt. The sampling noise is an
 estimate: the gate noise of a tracking S/H from ``.noise``, integrated from
-1 kHz to 10 GHz and turned into current by the memory's gm. DNL comes from
+1 kHz to 10 GHz and turned into current by the memory's gm. S/H 1 is fed by
+the conveyor, but S/H 2 to 7 by bench currents, so the noise of the stage
+that feeds each of them is left out. DNL comes from
 a noiseless ramp of 32,768 points from -5% to 105% of full scale, SNDR from
 4096 points at -1 dBFS and 2039/4096 of the sample rate with the noise.
 
