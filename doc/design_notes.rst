@@ -311,9 +311,9 @@ diode, a scratch operating point of the matched S/H at 30 uA and its output
 units at 60 uA gives at ss_cold 148 mV above Vdsat on the memory, 155 mV on
 the output units, 376 mV on the S/H cascode and 220 mV on the output
 cascode with the node at 0.744 V. ``sh_tracking`` (signoff
-sim, schematic) gives the matched S/H 0.0004% rising and 0.0142% falling at
-ss_cold and 0.0125% and 0.0179% at ff_hot. The row's figure is the small
-S/H's, 0.0329% at ss_cold and 0.1236% at ff_hot.
+sim, schematic) gives the matched S/H 0.0008% rising and 0.0088% falling at
+ss_cold and 0.0120% and 0.0179% at ff_hot. The row's figure is the small
+S/H's, 0.0242% at ss_cold and 0.1207% at ff_hot, where it stood before.
 
 The first bias with the array failed in these ways (``bias_settling``,
 signoff sim, schematic, ss_cold unless stated).
@@ -363,19 +363,59 @@ one code low above code 36 at tt, mostly because the bench's IREF source
 has 10 MOhm to VDDA, which adds 1% to the reference.
 
 The figures below come from signoff sim on the schematic at the final state
-of this section.
+of this section. A dash marks a corner that was not run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench and figure
      - tt
      - ss_cold
      - ff_hot
-   * - gain (stage1_gain)
+   * - static, code_error_max (scratch copy, levels 2 us later)
+     - 1 LSB
+     - \-
+     - \-
+   * - gain, stage1_gain
      - 1.9979
-     - 1.9979
+     - 1.9978
      - 1.9959
+   * - wake, wake_us
+     - 8.41 us
+     - 8.41 us
+     - no figure (code 118 for 120, as before)
+   * - bias_settling, line_error_pct
+     - 0.0040%
+     - 0.0029%
+     - 0.0095%
+   * - comparator, wrong_decisions
+     - 0
+     - 0
+     - \-
+   * - conveyor_loop, phase_margin_deg (worst of 0.5 and 4 pF)
+     - 65.6
+     - 69.4
+     - 60.4
+   * - powerdown, ivdda_ua
+     - \-
+     - \-
+     - 2.91 uA
+   * - power, supply_ua
+     - 911.7 uA
+     - \-
+     - \-
+   * - stage_swing, swing_mv and vbp_disturbance_uv
+     - 83.5 mV, 0.1 uV
+     - \-
+     - \-
+   * - sh_tracking, tracking_error_pct
+     - \-
+     - 0.0242%
+     - 0.1207%
+
+The converting current rose from 795.7 uA to 911.7 uA (VDDA 904.1 uA, VDDD
+7.6 uA), mostly the 100 uA vbp diode. The power-down current at ff_hot rose
+from 2.88 to 2.91 uA with the array's gate area held off at VDDA.
 
 3 Tools
 =======
