@@ -301,8 +301,9 @@ stage's density (4 um for 10 uA) keeps 50 mV above Vdsat on both devices up
 to 1.12 V, and with the conveyor's density (8 um for 10 uA) up to 1.15 V. The
 unit itself has 54 mV there, set by vcp. The dump sits at 1.00 V for 50 uA
 and an S/H input at 0.92 V for 30 uA, so the clamped node and the transfer
-levels are inside. During compare the node rises towards XPAC's edge until
-the upper catch holds it, where the margin falls below 50 mV, as before.
+levels are inside. During compare the node rises further, until the upper
+catch holds it 30 to 50 mV inside XPAC's saturation edge (1.19 V here), so
+the 50 mV margin is not kept during that tick.
 
 The matched slices' mirror unit is the parameter pair wu, lu of
 ``viomonitor_slice_matched``, now w=10 l=10, and the benches that load a

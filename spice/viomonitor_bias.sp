@@ -38,7 +38,7 @@ XPPC   vbp   vcp  pp   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11
 
 * fast-start leg
 * While boost is high, ten more sinks and ten w=36.6 l=9.2 units, which carry
-* the big unit's current within 0.2% at every corner, form a second diode on
+* the big unit's current within 0.25% at every corner, form a second diode on
 * vbb and join vbp through a transmission gate. The sinks' gates are switched
 * rather than their drains, and vbb is parted from vbp before it moves, so the
 * end of boost leaves no charge on iref or vbp. Drain switching kicked vbp by
