@@ -314,7 +314,9 @@ the output units, 376 mV on the S/H cascode and 220 mV on the output
 cascode with the node at 0.744 V. ``sh_tracking`` (signoff
 sim, schematic) gives the matched S/H 0.0008% rising and 0.0088% falling at
 ss_cold and 0.0120% and 0.0179% at ff_hot. The row's figure is the small
-S/H's, 0.0242% at ss_cold and 0.1207% at ff_hot, where it stood before.
+S/H's, 0.0242% at ss_cold and 0.1207% at ff_hot, where it stood before. At
+tt it now reads 0.0791% (0.1071% before), so the row is met at both of its
+corners, and the first open failure of section 2.7 no longer stands.
 
 The first bias with the array failed in these ways (``bias_settling``,
 signoff sim, schematic, ss_cold unless stated).
