@@ -338,6 +338,311 @@ stage_kick                 1.4 uV      0.6 uV      3.5 uV
 
 The sweeps were scratch runs and are not benches.
 
+2.9 Source array and bias
+-------------------------
+
+Every pedestal and reference of the conveyor and the seven slices now sits in
+one cell, ``viomonitor_sources``, on vbp. The stage keeps its cascodes and
+steering and takes its units through the ports pa (four units, 2 Ib + Ra), pi
+(one unit, Ib) and pr (two units, Rb). The conveyor takes five units on cpo
+and two on cpi. Each unit is its own instance, so it takes its own mismatch
+draw, and the instances follow four point-symmetric rows of fourteen. With
+the first-cut unit (w=8 l=2) in the array, ``gain`` gave 1.9979,
+``comparator`` 0 wrong decisions and ``conveyor_dc`` the same figures as
+before at tt (signoff sim, schematic).
+
+The conveyor, slices 1 to 3 and the ten units of the vbp diode use w=72 l=18.
+Slices 4 to 7 use a quarter of that area. The candidates were measured
+against a big unit in one scratch operating point of the final bias, each
+unit with a cascode of the stage's density into 0.9 V. The table gives the
+small unit's current over the big unit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Small unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - w=8 l=2
+     - 1.1541
+     - 1.1137
+     - 1.1823
+   * - w=18.4 l=4.6
+     - 1.0555
+     - 1.0292
+     - 1.0769
+   * - w=24 l=6
+     - 1.0289
+     - 1.0158
+     - 1.0395
+   * - w=36 l=9.2
+     - 0.9834
+     - 0.9820
+     - 0.9849
+   * - w=36.6 l=9.2
+     - 0.9996
+     - 0.9979
+     - 1.0011
+
+w=36.6 l=9.2 was taken, because its ratio moves by 0.32% over the corners
+and sits within 0.21% of 1 at each. A big unit copy carries 10.10 uA at tt,
+9.94 uA at ss_cold and 10.18 uA at ff_hot for the bench's 10 uA IREF source
+with its 10 MOhm.
+
+The headroom of the sources was taken at ss_cold in a scratch operating point
+that swept the cascode drain. A big or small unit with a cascode of the
+stage's density (4 um for 10 uA) keeps 50 mV above Vdsat on both devices up
+to 1.12 V, and with the conveyor's density (8 um for 10 uA) up to 1.15 V. The
+unit itself has 54 mV there, set by vcp. The dump sits at 1.00 V for 50 uA
+and an S/H input at 0.92 V for 30 uA, so the clamped node and the transfer
+levels are inside. During compare the node rises further, until the upper
+catch holds it 30 to 50 mV inside XPAC's saturation edge (1.19 V here), so
+the 50 mV margin is not kept during that tick.
+
+The matched slices' mirror unit is the parameter pair wu, lu of
+``viomonitor_slice_matched``, now w=10 l=10, and the benches that load a
+slice with a matched S/H use the same pair. On vcnm, a copy of the vcn
+diode, a scratch operating point of the matched S/H at 30 uA and its output
+units at 60 uA gives at ss_cold 148 mV above Vdsat on the memory, 155 mV on
+the output units, 376 mV on the S/H cascode and 220 mV on the output
+cascode with the node at 0.744 V. ``sh_tracking`` (signoff
+sim, schematic) gives the matched S/H 0.0008% rising and 0.0088% falling at
+ss_cold and 0.0120% and 0.0179% at ff_hot. The row's figure is the small
+S/H's, 0.0242% at ss_cold and 0.1207% at ff_hot, where it stood before. At
+tt it now reads 0.0791% (0.1071% before), so the row is met at both of its
+corners, and the first open failure of section 2.7 no longer stands.
+
+The first bias with the array failed in these ways (``bias_settling``,
+signoff sim, schematic, ss_cold unless stated).
+
+* With a 100 uA diode of big units and a fast-start leg switched at the
+  drains, the lines settled to 0.05% only 4.76 us after release. The iref
+  line, which only IREF charges, took 0.6 us to reach the sinks' threshold.
+  A 5 pF capacitor charged to VDDA in power-down now shares its charge with
+  iref on release and stays on the line.
+* Switching the leg's sink drains moved their gate charge out of iref, and
+  switching its diode drains moved the diode units' channel charge into vbp,
+  8 mV at the end of boost. The leg is now a diode on its own line vbb,
+  joined to vbp through a transmission gate, with the sinks' gates switched.
+* The reference cascode's gate vcn follows vbp, so iref overshot by up to
+  0.27 V on release and vbp undershot to 0.168 V against its final 0.221 V.
+  A follower now lifts vcn while boost is high. Tying the cascode's gate to
+  iref instead left the reference near triode and the copies 2.5 to 45% high
+  (scratch operating point).
+* A leg of twenty units settled in 4.47 us and a boost of 40 ticks in
+  4.19 us, against 3.87 us for ten units and 32 ticks, in runs made before
+  slices 4 to 7 took their final units.
+
+With the final bias the lines settle within 0.05% 3.92 us after release at
+tt, 4.17 us at ss_cold and 3.58 us at ff_hot. SETTLE_TICKS is 80 (5 us),
+which leaves 0.83 us at ss_cold, and BOOST_TICKS is 32. The count is a
+multiple of 16 so that the sampling instants keep their place in the
+conversion, and the gain, wake and power benches take their samples after
+it. The static deck still steps its first level 5.5 us after release, so
+with this count its first level holds only one conversion and the deck
+stops with a record error. The static figure below comes from a scratch
+copy of that deck with every level 2 us later.
+
+The vcp, vcn and vcnm references were units of w=8 l=2 on vbp. Against the
+big diode they ran 15 to 18% high, lifted vcn by 67 mV at ff_hot and left the
+output cascode with too little room, and ``gain`` read 1.9936 there. They
+are now small array units. Runs that moved slice 1's source current by 15%
+or gave it w=8 l=2 units had recovered the gain, while more diode current
+or later samples had not, which pointed at the node levels.
+
+With vcn back at its old level the reference cascode, which also sat on vcn,
+moved nref down, the copies rose by 0.14% at tt, and ``wake`` read code 118
+for an input at 120.5 (signoff sim, schematic), one code lower than before.
+The reference cascode now has its own line vcr from a w=8 l=2 unit, about
+50 mV above vcn, which also carries the start-up follower. ``wake`` then
+reads 119 and ``gain`` keeps 1.9959 at ff_hot. The converter still reads
+one code low above code 36 at tt, mostly because the bench's IREF source
+has 10 MOhm to VDDA, which adds 1% to the reference.
+
+The figures below come from signoff sim on the schematic at the final state
+of this section. A dash marks a corner that was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - static, code_error_max (scratch copy, levels 2 us later)
+     - 1 LSB
+     - \-
+     - \-
+   * - gain, stage1_gain
+     - 1.9979
+     - 1.9978
+     - 1.9959
+   * - wake, wake_us
+     - 8.41 us
+     - 8.41 us
+     - no figure (code 118 for 120, as before)
+   * - bias_settling, line_error_pct
+     - 0.0040%
+     - 0.0029%
+     - 0.0095%
+   * - comparator, wrong_decisions
+     - 0
+     - 0
+     - \-
+   * - conveyor_loop, phase_margin_deg (worst of 0.5 and 4 pF)
+     - 65.6
+     - 69.4
+     - 60.4
+   * - powerdown, ivdda_ua
+     - \-
+     - \-
+     - 2.91 uA
+   * - power, supply_ua
+     - 911.7 uA
+     - \-
+     - \-
+   * - stage_swing, swing_mv and vbp_disturbance_uv
+     - 83.5 mV, 0.1 uV
+     - \-
+     - \-
+   * - sh_tracking, tracking_error_pct
+     - \-
+     - 0.0242%
+     - 0.1207%
+
+The converting current rose from 795.7 uA to 911.7 uA (VDDA 904.1 uA, VDDD
+7.6 uA), mostly the 100 uA vbp diode. The power-down current at ff_hot rose
+from 2.88 to 2.91 uA with the array's gate area held off at VDDA.
+
+2.10 Model and characterisation
+-------------------------------
+
+The model bench runs ``python3 -m viomonitor.characterise`` and then
+``python3 -m viomonitor.model`` on the parameter file that the first writes.
+The characterisation writes its own decks into the run folder, each with the
+corner's header and the cell netlist, and stops with an error when a deck
+fails or a figure cannot be read. Every run simulates the operating-point
+deck. The nominal run of a corner adds the transient and small-signal decks,
+so a mismatch sample keeps one draw for all of its parameters and stays
+within half a minute. The decks are listed below.
+
+============  ==========  ===========================================================  =========================================
+Deck          Runs        Circuit                                                      Parameters
+============  ==========  ===========================================================  =========================================
+operating     every run   bias, source array with an ammeter on each output, conveyor  mirror error e_k over 10 to 30 uA held,
+                          with the photodiode model into S/H 1, slices 2 to 7 fed      A_k, B_k, Rb_k, conveyor output against
+                          Ib + x; every S/H tracking with its switch gates driven      photocurrent, mean unit current of each
+                          0.88 VDDA above its line, every stage in compare with its    array class
+                          node held at its own dump level; x from 0 to 20 uA
+transient     nominal     own bias and array; a small sender in position 1 into a      h, q and s (rise and fall) of each
+                          matched receiver and a matched sender in position 3 into a   receiving kind; c and the A, B and Rb
+                          small receiver; sender gates at bench levels taken from the  shifts at the sampling instant of each
+                          operating deck; odd-half phases through phase drivers; 14    sending kind
+                          conversions at x = 1, 19, 6, 14, 9 and 11 uA, each twice,
+                          and 10 threshold probes from 15 nA to 1.2 uA either way
+small_signal  nominal     operating deck with an AC photocurrent; .ac at 1 MHz at 0,   conveyor pole, tracking tau(I) of S/H 1,
+                          5 and 10 uA; .noise of the gates of S/H 1, 2 and 4           sampling noise of S/H 1 with the
+                                                                                       conveyor and of a matched and a small S/H
+============  ==========  ===========================================================  =========================================
+
+The model reads like the equations of the architecture, section 8. A slice's
+mirror error is interpolated in its held current, and the R14 shifts in the
+sender's x. Each transfer takes h, q, s and n of the S/H that receives it, and
+S/H 1 takes those of a small S/H. The conveyor's pole and S/H 1's tracking
+lag enter as delays of the input, tau dI/dt. The sampling noise is an
+estimate: the gate noise of a tracking S/H from ``.noise``, integrated from
+1 kHz to 10 GHz and turned into current by the memory's gm. S/H 1 is fed by
+the conveyor, but S/H 2 to 7 by bench currents, so the noise of the stage
+that feeds each of them is left out. DNL comes from
+a noiseless ramp of 32,768 points from -5% to 105% of full scale, SNDR from
+4096 points at -1 dBFS and 2039/4096 of the sample rate with the noise.
+
+The nominal figures are listed below, from ``signoff sim model`` at each
+corner at commit 6c3bed2 (schematic, array units w=72 l=18 and w=36.6
+l=9.2, matched mirror units w=10 l=10). The times are for one core of a
+loaded machine.
+
+===========================  ===========  ===========  ===========
+Figure                       tt           ss_cold      ff_hot
+===========================  ===========  ===========  ===========
+dnl_max_lsb                  0.086        0.260        2.419
+dnl_min_lsb                  -0.008       -0.203       -1
+missing codes                0            0            4
+sndr_db                      40.04        40.21        38.27
+decision error c             30 nA        30 nA        0.81 uA
+slice 2 mirror error, 20 uA  0.03%        0.04%        0.20%
+S/H 1 sampling noise         42 nA        45 nA        42 nA
+S/H 1 tracking tau, 20 uA    3.9 ns       3.3 ns       4.4 ns
+conveyor pole tau            19.8 ns      17.0 ns      22.1 ns
+small against base units     -0.08%       -0.43%       +0.09%
+run time                     1.6 min      1.6 min      1.6 min
+===========================  ===========  ===========  ===========
+
+The mismatch figures below come from ``signoff sim model --corner tt
+--samples 40`` on the same netlist. A sample took 16.4 s of ngspice on
+average (24.2 s at most) and about 2.5 s of model, with two samples running
+at once.
+
+=============================  =====================  ==========
+Figure                         40 samples at tt       Limit
+=============================  =====================  ==========
+dnl_max_lsb                    0.062 to 0.495         0.75
+dnl_min_lsb                    -0.359 to -0.039       -0.75
+missing codes                  0                      0
+slice 2 mirror ratio, sigma    0.168%                 0.14%
+slice 3 mirror ratio, sigma    0.207%                 0.14%
+array unit, sigma              0.106%                 0.1%
+=============================  =====================  ==========
+
+The DNL rows hold by the draw. On the netlist one commit earlier the same
+seeds gave 0.761 LSB at code 64 of sample 22, from slice 2's mirror 0.50%
+high, and the ratio sigmas read 0.219% and 0.181%, because a changed netlist
+draws its devices differently. The samples also leave out the nominal run's
+dynamic terms, which take the nominal DNL at tt from 0.073 to 0.086 LSB.
+
+The following failures and limits were met.
+
+* A sender whose gate moved at the end of tick 7 put 0.5 to 0.9 uA into the
+  small receiver's held current, because the step reached the line after the
+  gate switch had opened and before the drain switch had. The gate now moves
+  in tick 15.
+* At ff_hot both senders decide 0 for node currents down to -405 nA and 1
+  at -1.2 uA, so the decision error is 0.81 uA with a resolution of 0.4 uA.
+  This is the comparator failure at the fast corner (R25). It moves the
+  mid-scale edges by several LSB, and the model gives 2.4 LSB of DNL, four
+  missing codes and 38.3 dB. With the decision error set to zero the same
+  parameters give 0.123 and -0.084 LSB and 40.16 dB. The comparator must be
+  mended.
+* The decision error is 30 nA at tt and ss_cold against the 20 nA of the
+  budget, resolved to 15 nA.
+* The sampling noise of S/H 1 with the conveyor is about 42 nA rms, 0.27 of
+  an internal LSB, against some 7 nA in the budget, and it holds SNDR near
+  40 dB at every corner. A matched S/H alone gives 7 nA and a small one
+  18 nA. In a scratch copy of the ss_cold small-signal deck, S/H 1's gate
+  noise was 0.29 mV rms integrated from 1 kHz and the same from 100 kHz,
+  against 0.12 mV for a small S/H on a bench current, so the conveyor's
+  broadband output noise within S/H 1's tracking bandwidth (tau 3 to 5 ns)
+  makes most of it.
+* Every mirror reads 0.20% high at ff_hot against 0.03% at tt. The excess
+  is a near-constant 85 nA of output current, so it is an offset of the
+  held current and not a ratio. An ``op`` of a scratch copy of the ff_hot
+  operating deck at x = 10 uA puts 20.036 uA into the memory for 20 uA in:
+  11.9 nA through each bootstrap's XBS into the line, 8.9 nA of it from
+  the off pull-up XPGP through XPGN, and 11.9 nA through the off drain
+  changeover XSH into dn. These are l=0.15 devices, and longer or stacked
+  ones there would remove most of it. The bootstrap gates were driven by
+  bench sources in that run, which feed the rest.
+* The mismatch samples carry the operating points only, because the
+  transient deck alone takes about 70 s, against half a minute for a whole
+  sample. Charge injection, decision error, settling and the R14 shifts
+  therefore enter the nominal runs and not the 40 samples of the DNL and
+  missing-code rows.
+
+With the matched stage's output units 3% short (the lu of its stage
+instance, in a scratch copy at tt), the nominal run reads mirror errors of
+3.06% in slices 2 and 3 and gives 35.2 dB, so sndr_nyquist sees that slip.
+
 3 Tools
 =======
 
