@@ -377,8 +377,8 @@ of this section. A dash marks a corner that was not run.
      - ff_hot
    * - static, code_error_max (scratch copy, levels 2 us later)
      - 1 LSB
-     - \-
-     - \-
+     - 1 LSB
+     - 2 LSB
    * - gain, stage1_gain
      - 1.9979
      - 1.9978
@@ -415,6 +415,10 @@ of this section. A dash marks a corner that was not run.
      - \-
      - 0.0242%
      - 0.1207%
+
+At ff_hot static reads codes 84 to 124 two low and the lower codes one low,
+against codes 68 to 124 two low before, so the gain error of the bias
+copies and the IREF source still decides that corner.
 
 The converting current rose from 795.7 uA to 911.7 uA (VDDA 904.1 uA, VDDD
 7.6 uA), mostly the 100 uA vbp diode. The power-down current at ff_hot rose
