@@ -332,7 +332,8 @@ signoff sim, schematic, ss_cold unless stated).
   joined to vbp through a transmission gate, with the sinks' gates switched.
 * The reference cascode's gate vcn follows vbp, so iref overshot by up to
   0.27 V on release and vbp undershot to 0.168 V against its final 0.221 V.
-  A follower now lifts vcn while boost is high. Tying the cascode's gate to
+  A follower now lifts the cascode's gate line (vcr, below) while boost is
+  high. Tying the cascode's gate to
   iref instead left the reference near triode and the copies 2.5 to 45% high
   (scratch operating point).
 * A leg of twenty units settled in 4.47 us and a boost of 40 ticks in
