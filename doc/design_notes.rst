@@ -427,7 +427,8 @@ signoff sim, schematic, ss_cold unless stated).
   joined to vbp through a transmission gate, with the sinks' gates switched.
 * The reference cascode's gate vcn follows vbp, so iref overshot by up to
   0.27 V on release and vbp undershot to 0.168 V against its final 0.221 V.
-  A follower now lifts vcn while boost is high. Tying the cascode's gate to
+  A follower now lifts the cascode's gate line (vcr, below) while boost is
+  high. Tying the cascode's gate to
   iref instead left the reference near triode and the copies 2.5 to 45% high
   (scratch operating point).
 * A leg of twenty units settled in 4.47 us and a boost of 40 ticks in
@@ -472,8 +473,8 @@ of this section. A dash marks a corner that was not run.
      - ff_hot
    * - static, code_error_max (scratch copy, levels 2 us later)
      - 1 LSB
-     - \-
-     - \-
+     - 1 LSB
+     - 2 LSB
    * - gain, stage1_gain
      - 1.9979
      - 1.9978
@@ -510,6 +511,10 @@ of this section. A dash marks a corner that was not run.
      - \-
      - 0.0242%
      - 0.1207%
+
+At ff_hot static reads codes 84 to 124 two low and the lower codes one low,
+against codes 68 to 124 two low before, so the gain error of the bias
+copies and the IREF source still decides that corner.
 
 The converting current rose from 795.7 uA to 911.7 uA (VDDA 904.1 uA, VDDD
 7.6 uA), mostly the 100 uA vbp diode. The power-down current at ff_hot rose
