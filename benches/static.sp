@@ -23,7 +23,7 @@ Rpwd   pds   pd   50
 * reference and photodiode
 * ----------------------------------------------------------------------------
 * PD releases at the clock edge of 1.09375 us, so sample n is taken at
-* 4.09375 us + n us. The first level is held through samples 0 and 1, so the
+* 6.09375 us + n us. The first level is held through samples 0 and 1, so the
 * first sample after wake-up is not judged. Every later level steps half a
 * period before its one sample.
 Iref   vdda  iref 10u
@@ -31,14 +31,14 @@ Rref   vdda  iref 10meg
 Cref   iref  0    1p
 
 Ipd    isense 0 pwl(
-+ 0         0.3516u  5.59375u  0.3516u  5.60375u  0.9766u
-+ 6.59375u  0.9766u  6.60375u  1.6016u  7.59375u  1.6016u  7.60375u  2.2266u
-+ 8.59375u  2.2266u  8.60375u  2.8516u  9.59375u  2.8516u  9.60375u  3.4766u
-+ 10.59375u 3.4766u  10.60375u 4.1016u  11.59375u 4.1016u  11.60375u 4.7266u
-+ 12.59375u 4.7266u  12.60375u 5.3516u  13.59375u 5.3516u  13.60375u 5.9766u
-+ 14.59375u 5.9766u  14.60375u 6.6016u  15.59375u 6.6016u  15.60375u 7.2266u
-+ 16.59375u 7.2266u  16.60375u 7.8516u  17.59375u 7.8516u  17.60375u 8.4766u
-+ 18.59375u 8.4766u  18.60375u 9.1016u  19.59375u 9.1016u  19.60375u 9.7266u)
++ 0          0.3516u    7.59375u   0.3516u    7.60375u   0.9766u    8.59375u   0.9766u
++ 8.60375u   1.6016u    9.59375u   1.6016u    9.60375u   2.2266u    10.59375u  2.2266u
++ 10.60375u  2.8516u    11.59375u  2.8516u    11.60375u  3.4766u    12.59375u  3.4766u
++ 12.60375u  4.1016u    13.59375u  4.1016u    13.60375u  4.7266u    14.59375u  4.7266u
++ 14.60375u  5.3516u    15.59375u  5.3516u    15.60375u  5.9766u    16.59375u  5.9766u
++ 16.60375u  6.6016u    17.59375u  6.6016u    17.60375u  7.2266u    18.59375u  7.2266u
++ 18.60375u  7.8516u    19.59375u  7.8516u    19.60375u  8.4766u    20.59375u  8.4766u
++ 20.60375u  9.1016u    21.59375u  9.1016u    21.60375u  9.7266u)
 Vsense iin   isense 0
 Cpd    iin   0    {cpd}
 Rdark  iin   0    1g
@@ -57,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
-tran 2n 23.6u
+tran 2n 25.6u
 wrdata codes.txt v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
 .endc
 .end
