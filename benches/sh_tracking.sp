@@ -86,8 +86,8 @@ XDB2   dpb   dpb  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.
 
 Vinb   lb    inb  0
 Vshb   vdda  vshb 0
-XSHB   inb   gb   smpb2 smpbb drnb2 vcnm vshb 0 viomonitor_sample_hold wu=10 lu=10
-XSTB   gb    resb 0    vdda 0 0 vdda pa2 pi2 pr2 vbp vcp vcnm vdda 0 viomonitor_stage wu=10 lu=10
+XSHB   inb   gb   smpb2 smpbb drnb2 vcnm vshb 0 viomonitor_sample_hold wu=8 lu=14
+XSTB   gb    resb 0    vdda 0 0 vdda pa2 pi2 pr2 vbp vcp vcnm vdda 0 viomonitor_stage wu=8 lu=14
 Cwgb   gb    0    20f
 
 * The small S/H's bootstrap capacitors start empty, to time their charge with

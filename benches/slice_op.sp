@@ -23,7 +23,7 @@ XSRC   vdda vdda pa1 pi1 pr1 vdda vdda vdda vdda vdda vdda pa4 pi4 pr4 vdda vdda
 Iina   0     ina  20u
 XSHA   ina   ga   high 0 high vcn vdda 0 viomonitor_sample_hold
 XSTA   ga    resa da dba 0 high 0 pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage
-XLD    resa  gl   high 0 high vcnm vdda 0 viomonitor_sample_hold wu=10 lu=10
+XLD    resa  gl   high 0 high vcnm vdda 0 viomonitor_sample_hold wu=8 lu=14
 Vda    da    0  0
 Vdba   dba   0  {vdd}
 

@@ -50,7 +50,7 @@ XID2   ind   ind  0    0  sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 
 XSH    in    g    smp  smpb drn vcn vdda 0 viomonitor_sample_hold wu=4 lu=4
 XST    g     res  d    db   cmps xfr xfrb pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
 XCMP   res   d    db   cmp  cmpb az vbp vcp vdda 0 viomonitor_comparator
-XNX    res   gn   xfr  xfrb xfrs vcnm vdda 0 viomonitor_sample_hold wu=10 lu=10
+XNX    res   gn   xfr  xfrb xfrs vcnm vdda 0 viomonitor_sample_hold wu=8 lu=14
 Cwg    g     0    10f
 Cwres  res   0    15f
 Cwr    res   0    30f

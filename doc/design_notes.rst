@@ -648,6 +648,43 @@ With the matched stage's output units 3% short (the lu of its stage
 instance, in a scratch copy at tt), the nominal run reads mirror errors of
 3.06% in slices 2 and 3 and gives 35.2 dB, so sndr_nyquist sees that slip.
 
+2.11 Sizing of the matched mirrors
+----------------------------------
+
+The matched mirror unit of slices 2 and 3 was chosen with the model bench,
+which gives the mirror-ratio sigmas and the DNL over 40 samples at tt, and
+SNDR with each S/H's settling factor at every corner. Each candidate below
+changes only the unit of ``viomonitor_slice_matched`` and the benches that
+load a slice with a matched S/H. The array units stay w=72 l=18 and
+w=36.6 l=9.2. The overdrive is that of a unit at 10 uA (scratch operating
+point), and the time constant comes from the falling settling factor of the
+matched S/H over the six transfer ticks.
+
+========  ======  ==============  ===============  =============  =================  ==============================  ======================
+Unit      Area    Overdrive tt    Ratio sigma      Unit sigma     Worst DNL of 40    Matched S/H tau, ss / ff_hot    SNDR tt / ss / ff_hot
+========  ======  ==============  ===============  =============  =================  ==============================  ======================
+w=10 l=10 100 um2 0.29 V          0.168, 0.207%    0.106%         0.495, -0.359 LSB  45 / 40 ns                      40.04 / 40.21 / 40.20
+w=12 l=20 240 um2 0.37 V          0.083, 0.101%    0.106%         0.475, -0.265 LSB  85 ns at tt                     38.26 at tt
+w=8 l=14  112 um2 0.38 V          0.127, 0.115%    0.106%         0.480, -0.291 LSB  48 / 50 ns                      40.05 / 40.20 / 40.15
+========  ======  ==============  ===============  =============  =================  ==============================  ======================
+
+The runs are ``signoff sim model`` (schematic): w=10 l=10 at commit 6c3bed2
+for the 40 samples and ss_cold and at commit c6643bd for tt and ff_hot,
+w=12 l=20 in a scratch copy of fd12201 at tt only, and w=8 l=14 in a scratch
+copy of c6643bd. w=8 l=14 is used. Its sigma follows the unit's length more
+than its area, because at a fixed current a longer unit also runs at a higher
+overdrive. The longest unit settled too slowly for the SNDR row, whose margin
+is small at every corner because S/H 1's estimated sampling noise of about
+42 nA rms sets a floor near 40.2 dB. With w=8 l=14, static is 1 LSB and wake
+8.41 us at tt (scratch copy), and sh_tracking gives the matched S/H 0.072%
+falling at tt, 0.026% at ss_cold and 0.102% at ff_hot, where the row is not
+judged.
+
+The array unit sigma, 0.106% against the 0.1% of the budget, was measured on
+the one unit geometry of the array and is listed as unmet. A 40-sample sigma
+is known to about 11%, so the row needs about 15% more unit area to hold
+with margin, and that adds to the vbp capacitance that sets the wake-up.
+
 3 Tools
 =======
 

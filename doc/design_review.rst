@@ -14,7 +14,11 @@ in it and had only the requirements and the plan. Each finding below is a
 failing case that they worked through by hand from the kit's model cards.
 R15 and R16 were afterwards simulated on the first-cut sizes at ss, -40 C and
 1.62 V, and both failed as predicted. R13 to R18 come from a second reading of
-the same plan. No requirement was eased for any fix.
+the same plan. R19 to R24 come from a reading of the plan for the remaining
+work, after the first cut had been run with the kit's mismatch on, and the
+reader checked three of them with short operating-point runs. R25 was found
+by running a bench at more corners than its row named. No requirement was
+eased for any fix.
 
 2 Findings
 ==========
@@ -164,6 +168,71 @@ whether that run exists in the project today.
      - The node current u_k enters both the decision and the transfer.
      - a model test with one mirror error and zero mid-scale DNL
      - not yet built, model listed as pending with this rule
+   * - R19
+     - The first cut's PMOS units (w=8 l=2) vary by 0.8 to 1.1% and its NMOS
+       mirror units (w=4 l=4) by 0.6% at 10 uA, so the mid-scale DNL is about
+       1.4 LSB worst of 40 samples, with missing codes.
+     - high
+     - One common-centroid PMOS array with units of about 1,300 um2, matched
+       mirrors sized with the model.
+     - model rows dnl_high, dnl_low and missing_codes over 40 samples, sigma
+       rows mirror_ratio_slice2, mirror_ratio_slice3 and source_unit
+     - built, dnl_high, dnl_low and missing_codes met over 40 samples at tt
+       (0.480 and -0.291 LSB, no missing code), both mirror-ratio rows met,
+       source_unit listed at 0.106%
+   * - R20
+     - Units of different geometry on one vbp line differ by 3 to 8% over the
+       corners, an offset at every slice boundary, and the conveyor's pedestal
+       against slice 1's units is about 9 LSB.
+     - high
+     - The conveyor and slices 1 to 3 use one unit geometry, slices 4 to 7 a
+       smaller one whose class ratio is printed at each corner.
+     - model bench at every corner, static at every corner
+     - built, small units within 0.35% of the big ones at every corner,
+       static met at tt and ss_cold and listed at ff_hot
+   * - R21
+     - Matched mirrors at 0.10% need 6.7 pF on the held gate, 84 to 112 ns of
+       time constant, and leave the shared vcn cascodes without room.
+     - high
+     - Matched mirrors budgeted at 0.14% with their own cascode line vcnm.
+     - dnl rows, sndr_nyquist, sh_tracking, slice_saturation
+     - built with vcnm and w=8 l=14 units (design notes, section 2.11),
+       sndr_nyquist met at every corner, sh_tracking listed at tt
+   * - R22
+     - The benches as planned cost about 310 loaded core-minutes against 240.
+     - high
+     - A per-bench allowance, static cut to one judged conversion a level, a
+       model sample within 30 s.
+     - .ci/run prints each bench run's wall time and its own
+     - built, static cut to 25.6 us, a model sample within 0.3 min
+   * - R23
+     - A circuit fault patched into slice 1 stops reaching the simulated
+       netlist once the slice is drawn, and a missing gate contact between
+       joined poly is invisible to LVS.
+     - medium
+     - Circuit faults aim at blocks that stay schematic, each mirror unit has
+       its own gate contact.
+     - faults in every CI run
+     - not yet built, the four faults are listed as pending
+   * - R24
+     - 73 to 200 pF on vbp take about 6.4 us to slew and settle at ss_cold
+       with the first cut's 20 uA diode and 40 uA boost.
+     - high
+     - A line diode near 100 uA, a fast-start leg, an iref precharge and a
+       boost count that covers iref's rise.
+     - bias_settling and wake at every corner
+     - built, bias_settling met at every corner, SETTLE_TICKS of 80, wake
+       8.41 us at tt and ss_cold and listed at ff_hot
+   * - R25
+     - The comparator makes 4 wrong decisions of 12 at ff_hot and at ff, 85 C
+       and 1.62 V, while its row names tt and ss_cold only.
+     - high
+     - The swing limiter's catches take their gates from replicas on a copy of
+       the dump, and the first auto-zero switch carries less charge into a
+       larger coupling capacitor (design notes, section 2.8).
+     - comparator_resolution at every corner and at ff_hot with 1.62 V
+     - built, met at every corner and at 1.62 V
+
 
 3 Cases that held
 =================
