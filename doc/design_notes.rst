@@ -696,3 +696,21 @@ A pip install that pinned numpy 2.2.6 removed numpy 2.4.6 from
 ``.pth`` file and which signoff imports. signoff then stopped at start-up.
 numpy 2.4.6 was reinstalled there, and requirements.txt pins the same
 version so that pip leaves it alone.
+
+3.2 signoff sim on a bench with sample rows
+-------------------------------------------
+
+``signoff sim`` on the model bench, whose rows carry samples = 40, ran all 40
+samples on every core of the machine at once and loaded it to 21 while other
+runs were under way. ``--samples 0`` runs the nominal case alone, and
+``-j N`` limits the cores. In the nominal run of a command bench
+SIGNOFF_SEED is set but empty.
+
+3.3 Runs outside signoff
+------------------------
+
+A copy of a bench's run.sp run by hand with ngspice in its own folder gave
+the small S/H 0.1048% in sh_tracking where signoff's run of the same deck
+gave 0.0791%, because signoff's start-up file (ngbehavior and the other
+settings in the output folder's spice/.spiceinit) was not read. A copy of
+that file beside the deck gives signoff's figure.
