@@ -336,7 +336,10 @@ stage_swing                113.7 mV    49.1 mV     125.4 mV
 stage_kick                 1.4 uV      0.6 uV      3.5 uV
 =========================  ==========  ==========  ==========================
 
-The sweeps were scratch runs and are not benches.
+static gives 1 LSB at tt, and 2 LSB at ff_hot as before, where codes 36 and
+84 now read one lower than in the ff_hot run of section 1.6 (codes 36 to 76 one low and 84
+to 124 two low, signoff sim, schematic, commit b127509). The sweeps were
+scratch runs and are not benches.
 
 2.9 Source array and bias
 -------------------------
@@ -678,7 +681,8 @@ is small at every corner because S/H 1's estimated sampling noise of about
 42 nA rms sets a floor near 40.2 dB. With w=8 l=14, static is 1 LSB and wake
 8.41 us at tt (scratch copy), and sh_tracking gives the matched S/H 0.072%
 falling at tt, 0.026% at ss_cold and 0.102% at ff_hot, where the row is not
-judged.
+judged. In the CI run at commit a8900a7 stage_swing reads 132.0 mV at tt
+with the w=8 l=14 S/H loading the node, against 113.7 mV with w=10 l=10.
 
 The array unit sigma, 0.106% against the 0.1% of the budget, was measured on
 the one unit geometry of the array and is listed as unmet. A 40-sample sigma
