@@ -188,8 +188,9 @@ whether that run exists in the project today.
      - The conveyor and slices 1 to 3 use one unit geometry, slices 4 to 7 a
        smaller one whose class ratio is printed at each corner.
      - model bench at every corner, static at every corner
-     - built, small units within 0.35% of the big ones at every corner,
-       static met at tt and ss_cold and listed at ff_hot
+     - built, small units -0.08%, -0.43% and +0.09% against the big ones at
+       tt, ss_cold and ff_hot (model bench), static met at tt and ss_cold and
+       listed at ff_hot
    * - R21
      - Matched mirrors at 0.10% need 6.7 pF on the held gate, 84 to 112 ns of
        time constant, and leave the shared vcn cascodes without room.

@@ -8,7 +8,9 @@
 * mismatch draw. wb and lb size the units of the conveyor and slices 1 to 3,
 * which share the vbp diode's geometry. ws and ls size those of slices 4 to 7,
 * a quarter of the area, and w=36.6 l=9.2 carries the big unit's current
-* within 0.25% at tt, ss_cold and ff_hot.
+* within 0.21% at tt, ss_cold and ff_hot with both drains at one voltage. With
+* each unit behind its own cascode in the converter, the model's
+* characterisation reads -0.08%, -0.43% and +0.09%.
 *
 * Instances follow the placement, four rows of fourteen. Each pair of rows is
 * point-symmetric about its centre, so every group of even count has its
