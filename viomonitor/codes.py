@@ -44,6 +44,32 @@ def column_key(name: str) -> str:
     return key
 
 
+def read_columns(path: str | Path, count: int, unit: str) -> np.ndarray:
+    """Numeric table of count columns, one row a line, # for comments."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: cannot be read ({error})") from error
+    if text and not text.endswith("\n"):
+        raise RecordError(f"{path}: last line is not terminated, the record was cut")
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != count:
+            raise RecordError(f"{path}: line {number} has {len(fields)} fields, {count} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise RecordError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
+    if not rows:
+        raise RecordError(f"{path}: no {unit}")
+    return np.array(rows)
+
+
 def read_record(path: str | Path, required: tuple[str, ...] = RECORD_COLUMNS) -> dict[str, np.ndarray]:
     """Read a wrdata table (header line first) into columns keyed by column_key."""
     path = Path(path)

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from viomonitor.codes import RecordError
+from viomonitor.codes import RecordError, read_columns
 
 MAX_FALLBACK = 4
 
@@ -149,28 +149,7 @@ def figures(transitions) -> dict[str, float]:
 # ---------------------------------------------------------------------------
 def read_ramp(path: str | Path) -> tuple[np.ndarray, np.ndarray]:
     """Input and code columns of a text file, one sample a line, # for comments."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: cannot be read ({error})") from error
-    if text and not text.endswith("\n"):
-        raise RecordError(f"{path}: last line is not terminated, the record was cut")
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise RecordError(f"{path}: line {number} has {len(fields)} fields, 2 expected")
-        try:
-            rows.append((float(fields[0]), float(fields[1])))
-        except ValueError:
-            raise RecordError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
-    if not rows:
-        raise RecordError(f"{path}: no samples")
-    table = np.array(rows)
+    table = read_columns(path, 2, "samples")
     return table[:, 0], table[:, 1]
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from viomonitor.codes import RecordError
+from viomonitor.codes import RecordError, read_columns
 from viomonitor.linearity import integer_codes
 
 LEVEL_DBFS      = -1.0
@@ -76,28 +76,7 @@ def sndr_db(
 # ---------------------------------------------------------------------------
 def read_codes(path: str | Path) -> np.ndarray:
     """One code a line, # for comments."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: cannot be read ({error})") from error
-    if text and not text.endswith("\n"):
-        raise RecordError(f"{path}: last line is not terminated, the record was cut")
-
-    codes = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 1:
-            raise RecordError(f"{path}: line {number} has {len(fields)} fields, 1 expected")
-        try:
-            codes.append(float(fields[0]))
-        except ValueError:
-            raise RecordError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
-    if not codes:
-        raise RecordError(f"{path}: no codes")
-    return np.array(codes)
+    return read_columns(path, 1, "codes")[:, 0]
 
 
 def main(argv: list[str] | None = None) -> int:
