@@ -11,9 +11,9 @@
 * The a1 dummy is sized from simulation, because the switch's charge does not
 * split evenly between a1 and the driven b1. What the dummy leaves is an
 * offset whose sign changes over the corners, so the switch is near minimum
-* and XC1 is twice the area that the 20 nA alone needs. With w=0.84 and a
-* 7 x 7 um XC1, the first switch moved a1 by 1 mV at ff_hot and 2.3 mV at ff,
-* 85 C and 1.62 V, against about 1 mV of signal at the node there.
+* and XC1 has twice its former 7 x 7 um area. With w=0.84 and the 7 x 7 um
+* XC1, the first switch moved a1 by 1 mV at ff_hot and 2.3 mV at ff, 85 C and
+* 1.62 V, against about 1 mV of signal at the node there.
 XC1    res   a1   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XP1    p1    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1C   b1    vcp  p1   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
