@@ -117,7 +117,10 @@ the conversion before it was at code 28. Its input lies within a fraction of
 an LSB of a transition that moves with the conversion before, as the tt run
 of the old deck also shows. Both readings are within 1 LSB.
 
-The bench's time-out is 45 minutes. The old deck took about 41 minutes a
+With the settling count raised from 48 to 80 ticks (section 2.9) the first
+level held only one conversion, and the measurement stopped on a record of 15
+levels at every corner. The levels now start 2 us later and the deck
+simulates 25.6 us. The bench's time-out is 45 minutes. The old deck took about 41 minutes a
 corner in a loaded CI run at commit fcf712b, which scales to about
 18 minutes for the new deck by its time points.
 
