@@ -17,7 +17,7 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DEFAULT_GOAL := all
-.PHONY: all sequencer sequencer-cells sequencer-test convert test clean
+.PHONY: all sequencer sequencer-cells sequencer-test convert crossings test clean
 
 # A deck needs the compiled sequencer, and the power deck its cell netlist.
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_cells.sp
@@ -81,6 +81,32 @@ convert: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
 	@status=0; \
 	$(SIGNOFF) sim signoff/viomonitor.toml static --corner tt --out $(BUILD)/convert || status=$$?; \
 	cat $(BUILD)/convert/spec/static/*/post.log || { echo "convert: no code table"; status=1; }; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Crossings of the specification's ranges
+# ---------------------------------------------------------------------------
+# Each block's shortest bench at every crossing, and the benches that hold
+# the sequencer with VDDA and VDDD at opposite ends. signoff sim judges every
+# row, and both of its tables are printed, misses too. Not part of CI.
+CROSSINGS_CONFIG := signoff/crossings/viomonitor_crossings.toml
+CROSSINGS        := ss_cold_high_supply,ff_hot_low_supply,tt_passives_high,tt_passives_low,sf,fs,ss_hot,ff_cold
+CROSSING_BENCHES := conveyor_loop bias_settling sh_tracking comparator stage_swing slice_op gain powerdown
+SUPPLY_CROSSINGS := vdda_low_vddd_high,vdda_high_vddd_low
+SUPPLY_BENCHES   := powerdown wake
+CROSSING_CORES   ?= 8
+
+crossings: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    -j $(CROSSING_CORES) --out $(BUILD)/crossings/blocks > $(BUILD)/crossings-blocks.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(SUPPLY_BENCHES) --corner $(SUPPLY_CROSSINGS) \
+	    -j $(CROSSING_CORES) --out $(BUILD)/crossings/supplies > $(BUILD)/crossings-supplies.log 2>&1 || status=1; \
+	for part in blocks supplies; do \
+	    echo "crossings: $$part ($(BUILD)/crossings-$$part.log)"; \
+	    cat $(BUILD)/crossings/$$part/spec/table.md || status=1; \
+	    cat $(BUILD)/crossings/$$part/spec/values.csv || status=1; \
+	done; \
 	exit $$status
 
 # ---------------------------------------------------------------------------
