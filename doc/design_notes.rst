@@ -692,6 +692,38 @@ the one unit geometry of the array and is listed as unmet. A 40-sample sigma
 is known to about 11%, so the row needs about 15% more unit area to hold
 with margin, and that adds to the vbp capacitance that sets the wake-up.
 
+2.12 Conveyor lag as measured
+-----------------------------
+
+The model held the conveyor's pole at the mean of its three small-signal
+runs, while the runs themselves show the lag rising with photocurrent. A lag
+that rises with the input delays the top of a sine more than its bottom and
+makes a second harmonic, which a mean hides. The characterisation now runs
+the small-signal deck at 0, 1, 2.5, 5, 7.5 and 10 uA, and the model takes
+tau_c(I) from that table. A model test with a lag rising 4.5 ns a microampere
+gives the second harmonic k A w / 2 within 10%, and a constant lag gives
+none.
+
+The lags and the SNDR are listed below, from ``signoff sim model --samples
+0`` at each corner at commit 9929f10 with the model change (schematic). S/H
+1's tracking lag falls with current while the conveyor's rises, so the two
+partly cancel, but the conveyor's curve is the steeper.
+
+=================================  ===============  ===============  ===============
+Figure                             tt               ss_cold          ff_hot
+=================================  ===============  ===============  ===============
+conveyor lag, 0 to 10 uA           17.3 to 22.8 ns  14.7 to 20.0 ns  19.7 to 25.1 ns
+conveyor lag, 5 uA                 19.2 ns          16.5 ns          21.5 ns
+S/H 1 tracking lag, 10 to 30 uA    5.2 to 3.4 ns    4.6 to 2.8 ns    5.7 to 3.8 ns
+S/H 1 sampling noise               42.2 nA          44.7 nA          42.4 nA
+sndr_db                            39.76            39.86            39.86
+=================================  ===============  ===============  ===============
+
+sndr_nyquist is therefore missed at every corner and stands in the pending
+list. The input path must be mended at its cause: S/H 1's sampled noise under
+about 23 nA and the summed lag of the conveyor and S/H 1 flat enough over 0 to
+10 uA (viomonitor architecture, section 6).
+
 3 Tools
 =======
 

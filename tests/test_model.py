@@ -55,7 +55,7 @@ def ideal(dynamic=False):
             "senders": {"small": dict(flat), "matched": copy.deepcopy(flat)},
             "tracking": {"held_a": [10e-6, 30e-6], "tau_s": [0.0, 0.0]},
             "sampling_noise_a": {"first": 0.0, "small": 0.0, "matched": 0.0},
-            "conveyor_tau_s": 0.0,
+            "conveyor_lag": {"photo_a": [0.0, 10e-6], "tau_s": [0.0, 0.0]},
         }
     return parameters
 
@@ -154,6 +154,32 @@ def test_sampling_noise_lowers_sndr():
     parameters = ideal(dynamic=True)
     parameters["sampling_noise_a"]["first"] = 0.5 * 2 * LSB
     assert model.figures(parameters)["sndr_db"] < model.figures(ideal(dynamic=True))["sndr_db"] - 2
+
+
+def second_harmonic(codes):
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean()))
+    image = model.SINE_POINTS - 2 * model.SINE_CYCLES
+    return spectrum[image] / spectrum[model.SINE_CYCLES]
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_conveyor_lag_rising_with_current_gives_its_second_harmonic(order):
+    # tau = tau0 + k I delays the sine by k A w / 2 of second harmonic
+    slope = 4.5e-3
+    photo = [0.0, 5e-6, 10e-6]
+    tau = [10e-9 + slope * current for current in photo]
+    parameters = ideal(dynamic=True)
+    parameters["conveyor_lag"] = {"photo_a": photo, "tau_s": tau if order == "rising" else tau[::-1]}
+    amplitude = model.FULL_SCALE / 2 * 10 ** (model.SINE_DBFS / 20)
+    omega = 2 * np.pi * model.SINE_CYCLES / model.SINE_POINTS * model.SAMPLE_RATE
+    expected = slope * amplitude * omega / 2
+    assert second_harmonic(model.sine(model.Pipeline(parameters))) == pytest.approx(expected, rel=0.1)
+
+
+def test_constant_conveyor_lag_gives_no_second_harmonic():
+    parameters = ideal(dynamic=True)
+    parameters["conveyor_lag"] = {"photo_a": [0.0, 10e-6], "tau_s": [20e-9, 20e-9]}
+    assert second_harmonic(model.sine(model.Pipeline(parameters))) < 10 ** (-55 / 20)
 
 
 def test_spread_figures_read_slice_2_and_3_and_unit():

@@ -473,7 +473,7 @@ def sender_gates(table: dict[str, np.ndarray]) -> dict[str, list[float]]:
 # every frequency and turned into held current by the memory's gm.
 PROBE_HZ   = 1e6
 NOISE_AT   = (1, 2, 4)
-PHOTO_UA   = (0.0, 5.0, 10.0)
+PHOTO_UA   = (0.0, 1.0, 2.5, 5.0, 7.5, 10.0)
 
 
 def small_signal_control() -> list[str]:
@@ -561,7 +561,10 @@ def small_signal_parameters(folder: Path, operating: dict[str, np.ndarray]) -> d
         (gate_noise,) = echoed(log, f"noise_{k}", 1)
         noise["first" if k == 1 else slice_kind(k)] = gm * gate_noise
     return {
-        "conveyor_tau_s": float(np.mean([lag["conveyor_tau_s"] for lag in lags])),
+        "conveyor_lag": {
+            "photo_a": [lag["photo_a"] for lag in lags],
+            "tau_s": [lag["conveyor_tau_s"] for lag in lags],
+        },
         "tracking": {
             "held_a": [IB + 2 * lag["photo_a"] for lag in lags],
             "tau_s": [lag["tracking_tau_s"] for lag in lags],

@@ -97,7 +97,7 @@ def check_parameters(parameters) -> dict:
         if not _number(array.get(name), f"array.{name}") > 0:
             raise ParameterError(f"array.{name} must be positive")
 
-    dynamic_sections = ("receivers", "senders", "tracking", "sampling_noise_a", "conveyor_tau_s")
+    dynamic_sections = ("receivers", "senders", "tracking", "sampling_noise_a", "conveyor_lag")
     if not dynamic:
         present = [name for name in dynamic_sections if name in parameters]
         if present:
@@ -123,7 +123,10 @@ def check_parameters(parameters) -> dict:
     for name in ("first", "small", "matched"):
         if not _number(noise.get(name), f"sampling_noise_a.{name}") >= 0:
             raise ParameterError(f"sampling_noise_a.{name} must not be negative")
-    _number(parameters.get("conveyor_tau_s"), "conveyor_tau_s")
+    lag = _section(parameters, "conveyor_lag")
+    photo = _table(lag.get("photo_a"), "conveyor_lag.photo_a")
+    _rising(photo, "conveyor_lag.photo_a")
+    _table(lag.get("tau_s"), "conveyor_lag.tau_s", photo.size)
     return parameters
 
 
@@ -197,7 +200,7 @@ class Pipeline:
                     second=entry["second_a"],
                 )
             )
-        self.conveyor_tau = 0.0
+        self.conveyor_tau = lambda photo: 0.0
         self.tracking_tau = lambda held: 0.0
         self.first_noise = 0.0
         self.first_gain_error = 0.0
@@ -206,7 +209,8 @@ class Pipeline:
             self._add_dynamics(parameters)
 
     def _add_dynamics(self, parameters: dict) -> None:
-        self.conveyor_tau = parameters["conveyor_tau_s"]
+        lag = parameters["conveyor_lag"]
+        self.conveyor_tau = _curve(lag["photo_a"], lag["tau_s"])
         tracking = parameters["tracking"]
         self.tracking_tau = _curve(tracking["held_a"], tracking["tau_s"])
         self.first_noise = parameters["sampling_noise_a"]["first"]
@@ -235,7 +239,7 @@ class Pipeline:
         codes = np.empty(photo.size, dtype=int)
         for n, (current, rate) in enumerate(zip(photo, slope)):
             # conveyor pole and S/H 1 tracking lag, both as a delay of the input
-            held = self.conveyor(current - self.conveyor_tau * rate)
+            held = self.conveyor(current - self.conveyor_tau(current) * rate)
             gain = (self.conveyor(current + 1e-9) - self.conveyor(current - 1e-9)) / 2e-9
             held -= self.tracking_tau(held) * gain * rate
             x = (1 + self.first_gain_error) * held - IB + self.first_offset
