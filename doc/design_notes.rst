@@ -692,7 +692,7 @@ the one unit geometry of the array and is listed as unmet. A 40-sample sigma
 is known to about 11%, so the row needs about 15% more unit area to hold
 with margin, and that adds to the vbp capacitance that sets the wake-up.
 
-2.12 Conveyor lag as measured
+2.14 Conveyor lag as measured
 -----------------------------
 
 The model held the conveyor's pole at the mean of its three small-signal
