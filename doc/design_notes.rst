@@ -719,10 +719,31 @@ S/H 1 sampling noise               42.2 nA          44.7 nA          42.4 nA
 sndr_db                            39.76            39.86            39.86
 =================================  ===============  ===============  ===============
 
-sndr_nyquist is therefore missed at every corner and stands in the pending
-list. The input path must be mended at its cause: S/H 1's sampled noise under
-about 23 nA and the summed lag of the conveyor and S/H 1 flat enough over 0 to
-10 uA (viomonitor architecture, section 6).
+sndr_nyquist was therefore missed at every corner. S/H 1 tracks the
+conveyor through its memory's 1/gm with a time constant of 3 to 5 ns, so it
+samples the conveyor's broadband output noise over some 40 MHz. A MIM
+capacitor XCF on the conveyor's output narrows that band. Its pole, set by the
+memory's gm, gives a lag that falls with the held current, while the
+conveyor's own lag rises, so the size is chosen for the flattest sum as well
+as for the noise. The candidates are listed below (``signoff sim model
+--samples 0``, schematic, scratch copies of commit 9d525d8; the lag column is
+the conveyor's output current with XCF, at 0, 5 and 10 uA).
+
+==========  =======  ========================  ===============  ========  ========  ========
+XCF         Corner   Lag at 0, 5 and 10 uA     S/H 1 noise      SNDR tt   ss_cold   ff_hot
+==========  =======  ========================  ===============  ========  ========  ========
+none        tt       17.3, 19.2, 22.8 ns       42.2 nA          39.76     39.86     39.86
+23 x 23 um  tt       28.9, 27.8, 30.2 ns       28.1 nA          41.44
+26 x 26 um  tt       32.1, 30.1, 32.2 ns       26.5 nA          41.52     41.63     41.47
+32 x 32 um  tt       39.8, 35.8, 37.0 ns       23.8 nA          41.29     41.43     41.49
+==========  =======  ========================  ===============  ========  ========  ========
+
+XCF is 26 x 26 um, which gives the highest SNDR at the worst corner. The
+project row sndr_margin holds the model's SNDR to 41 dB at every corner. The
+sampled noise stays above the 23 nA of the budget, because a larger capacitor
+adds more mid-range sag than it removes noise. The conveyor's loop is closed
+at its input and does not see XCF (conveyor_loop, 60.4 deg at ff_hot with
+4 pF, unchanged).
 
 3 Tools
 =======

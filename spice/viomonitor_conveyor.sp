@@ -68,6 +68,13 @@ XGNON  nco   trkb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as
 XGNDP  ncd   trk  vcl  vcl  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGNDN  ncd   trk  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* output filter
+* S/H 1 tracks through its memory's 1/gm, so this capacitor sets the band in
+* which it samples the conveyor's output noise: 42 nA rms without it, 26.5 at
+* 26 x 26 um. Its lag falls with the held current while the conveyor's rises,
+* and 26 um gave the flattest sum (41.5 dB at tt against 41.3 at 32 um).
+XCF    out   vss  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
 * power-down
 * IIN goes to VSS and the common gate closes, so a lit photodiode draws nothing from VDDA.
 XZI    iin   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
