@@ -17,7 +17,7 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DEFAULT_GOAL := all
-.PHONY: all sequencer sequencer-cells sequencer-test convert crossings test clean
+.PHONY: all sequencer sequencer-cells sequencer-test convert crossings mismatch-corners test clean
 
 # A deck needs the compiled sequencer, and the power deck its cell netlist.
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_cells.sp
@@ -107,6 +107,25 @@ crossings: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
 	    cat $(BUILD)/crossings/$$part/spec/table.md || status=1; \
 	    cat $(BUILD)/crossings/$$part/spec/values.csv || status=1; \
 	done; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Mismatch samples at the slow and fast corners
+# ---------------------------------------------------------------------------
+# The model bench's 40 samples at ss_cold and ff_hot, each with its own
+# transients and small-signal runs, so the dynamic terms carry the sample's
+# draw. Not part of CI: a sample takes about 2 minutes of one core.
+MISMATCH_CORES ?= 8
+
+mismatch-corners: $(BUILD)/python.stamp
+	@status=0; \
+	VIOMONITOR_SAMPLE_DYNAMICS=1 $(SIGNOFF) sim signoff/viomonitor.toml model --corner ss_cold,ff_hot \
+	    --samples 40 -j $(MISMATCH_CORES) --out $(BUILD)/mismatch-corners \
+	    > $(BUILD)/mismatch-corners.log 2>&1 || status=1; \
+	cat $(BUILD)/mismatch-corners.log; \
+	cat $(BUILD)/mismatch-corners/spec/table.md || status=1; \
+	echo "mismatch-corners: SNDR of each sample"; \
+	grep -H "^sndr_db" $(BUILD)/mismatch-corners/spec/model/*_sample_*/command.log || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------------------

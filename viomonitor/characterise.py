@@ -58,6 +58,7 @@ def environment() -> dict[str, str]:
         if not Path(settings[name]).is_file():
             raise CharacterisationError(f"{name} names {settings[name]}, which does not exist")
     settings["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    settings["SAMPLE_DYNAMICS"] = os.environ.get("VIOMONITOR_SAMPLE_DYNAMICS", "")
     settings["ROOT"] = str(Path.cwd())
     return settings
 
@@ -580,15 +581,17 @@ def slice_kind(k: int) -> str:
 def characterise(settings: dict[str, str]) -> dict:
     folder = Path(settings["SIGNOFF_DIR"])
     nominal = not settings["SIGNOFF_SEED"]
+    # make mismatch-corners gives every sample its own transients as well
+    dynamic = nominal or settings.get("SAMPLE_DYNAMICS") == "1"
     seconds = {"operating": run_deck("operating", operating_deck(settings), folder)}
     operating = read_table(folder / "operating.txt", operating_vectors())
     parameters = {
         "corner": settings["SIGNOFF_CORNER"],
         "seed": int(settings["SIGNOFF_SEED"]) if not nominal else None,
-        "dynamic": nominal,
+        "dynamic": dynamic,
     }
     parameters |= operating_parameters(operating)
-    if nominal:
+    if dynamic:
         gates = sender_gates(operating)
         seconds["transient"] = run_deck("transient", transient_deck(settings, gates), folder)
         transient = read_table(folder / "transient.txt", transient_vectors())
