@@ -745,6 +745,43 @@ adds more mid-range sag than it removes noise. The conveyor's loop is closed
 at its input and does not see XCF (conveyor_loop, 60.4 deg at ff_hot with
 4 pF, unchanged).
 
+2.15 Power-down leakage
+-----------------------
+
+powerdown_current read 2.91 uA at ff_hot against the 3 uA of the
+specification, and an operating point of the power-down deck put about
+1.9 uA of it in the phase drivers. A scratch sweep of one pfet_01v8 of w=1
+at ff_hot, off with 1.98 V across it, gave 52 nA at l=0.15, 2.5 nA at
+l=0.18 and 5 pA at l=0.25, with 253, 234 and 150 uA of on-current. The same
+nfet_01v8 passes 0.05 nA at l=0.15. The short PMOS bin has the low threshold,
+so every PMOS of the phase driver is now l=0.18. One driver then leaks 2.7 nA
+with its input low and 5.2 nA with it high, against 273 and 257 nA before,
+and the doubling gain and the comparator rows hold (``signoff sim gain
+comparator``, 1.998 to 1.9996 and 0 wrong decisions at every corner,
+schematic).
+
+The power-down current is listed below by block at ff_hot, from a scratch
+copy of the power-down deck with an ammeter on each block's VDDA, at commit
+7a68cb1 with the new phase driver (schematic). The total was 1.04 uA, with
+0.40 uA at ss_cold and 0.08 uA at tt (``signoff sim powerdown``).
+
+==========================  ===========
+Block                       VDDA, nA
+==========================  ===========
+seven phase drivers         21
+bias                        198
+conveyor                    0.5
+source array                -176
+slice 1                     120
+slices 2 to 7, each         145 to 146
+total                       1037
+==========================  ===========
+
+Most of what is left sits in the slices, whose gate logic, latches, S/H
+drain changeover and bootstrap pull-ups still hold l=0.15 PMOS devices. The
+array returns current to VDDA, because its drains are held above it in
+power-down by nodes that leak from the slices.
+
 3 Tools
 =======
 
