@@ -762,7 +762,7 @@ schematic).
 
 The power-down current is listed below by block at ff_hot, from a scratch
 copy of the power-down deck with an ammeter on each block's VDDA, at commit
-7a68cb1 with the new phase driver (schematic). The total was 1.04 uA, with
+58f05b5 with the new phase driver (schematic). The total was 1.04 uA, with
 0.40 uA at ss_cold and 0.08 uA at tt (``signoff sim powerdown``).
 
 ==========================  ===========
