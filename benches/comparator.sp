@@ -48,6 +48,10 @@ XGMC   gd    vcn  gm   0  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 * slice and converter wire loads.
 XST    gd    res  d    db   cmps 0 vdda pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage
 XNX    res   gn   0    vdda 0 vcnm vdda 0 viomonitor_sample_hold wu=8 lu=14
+
+* The next S/H holds throughout. Its gate and its dummy's bootstrap capacitor
+* float, so their start is written down.
+.ic v(gn)=0 v(xnx.xbd.bt)={vdd} v(xnx.xbd.bb)=0
 Cwres  res   0    15f
 Cwr    res   0    30f
 XCMP   res   d    db   cmp  cmpb az vbp vcp vdda 0 viomonitor_comparator

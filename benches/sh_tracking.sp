@@ -23,12 +23,12 @@ XBIAS  iref vbp vcp vcn vcnm pdn pdb bst vdda 0 viomonitor_bias
 XSRC   vdda vdda pa1 pi1 pr1 pa2 pi2 pr2 vdda vdda vdda vdda vdda vdda vdda vdda vdda
 +      vdda vdda vdda vdda vdda vdda vbp vdda viomonitor_sources
 
-* Track windows: 3 us at 10 uA, six ticks at 30 uA, 2 us at 30 uA, six ticks
+* Track windows: 2 us at 10 uA, six ticks at 30 uA, 1 us at 30 uA, six ticks
 * at 10 uA. Each window ends in a 10-tick hold, as in the converter.
-Vtrk   trks  0  pwl(0 0 1u 0 1.0002u {vdd} 4u {vdd} 4.0002u 0
-+                    4.625u 0 4.6252u {vdd} 5u {vdd} 5.0002u 0
-+                    5.625u 0 5.6252u {vdd} 7.625u {vdd} 7.6252u 0
-+                    8.25u 0 8.2502u {vdd} 8.625u {vdd} 8.6252u 0)
+Vtrk   trks  0  pwl(0 0 0.25u 0 0.2502u {vdd} 2.25u {vdd} 2.2502u 0
++                    2.875u 0 2.8752u {vdd} 3.25u {vdd} 3.2502u 0
++                    3.875u 0 3.8752u {vdd} 4.875u {vdd} 4.8752u 0
++                    5.5u 0 5.5002u {vdd} 5.875u {vdd} 5.8752u 0)
 Rtrk   trks  trk  50
 
 * ----------------------------------------------------------------------------
@@ -45,7 +45,7 @@ XDCA   trk   cla  clba  cls  clsb  clt vdda 0 viomonitor_phase_driver
 * line while the S/H holds.
 XSDa   psa  psa  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOa   la   psa  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ila    psa  0    pwl(0 10u 4.575u 10u 4.576u 30u 8.2u 30u 8.201u 10u)
+Ila    psa  0    pwl(0 10u 2.85u 10u 2.851u 30u 5.475u 30u 5.476u 10u)
 Cwla   la    0    30f
 XOCA   la    0    0    0    sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPACA  la    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -60,7 +60,7 @@ XDA2   dpa   dpa  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.
 * The S/H supply is sensed alone, so its current while holding is the held current.
 Vina   la    ina  0
 Vsha   vdda  vsha 0
-XSHA   ina   ga   smpa smpba drna vcn vsha 0 viomonitor_sample_hold wu=4 lu=4
+XSHA   ina   ga   smpa smpba drna vcn vsha vss viomonitor_sample_hold wu=4 lu=4
 XSTA   ga    resa 0    vdda 0 0 vdda pa1 pi1 pr1 vbp vcp vcn vdda 0 viomonitor_stage wu=4 lu=4
 Cwga   ga    0    10f
 
@@ -72,7 +72,7 @@ XDCB   trk   clb2 clbb  clsb2 clsbb clt2 vdda 0 viomonitor_phase_driver
 
 XSDb   psb  psb  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOb   lb   psb  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ilb    psb  0    pwl(0 10u 4.575u 10u 4.576u 30u 8.2u 30u 8.201u 10u)
+Ilb    psb  0    pwl(0 10u 2.85u 10u 2.851u 30u 5.475u 30u 5.476u 10u)
 Cwlb   lb    0    30f
 XOCB   lb    0    0    0    sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPACB  lb    vdda vdda vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -86,52 +86,86 @@ XDB2   dpb   dpb  0    0    sky130_fd_pr__nfet_01v8     w=4  l=4   ad=1.16 as=1.
 
 Vinb   lb    inb  0
 Vshb   vdda  vshb 0
-XSHB   inb   gb   smpb2 smpbb drnb2 vcnm vshb 0 viomonitor_sample_hold wu=8 lu=14
+XSHB   inb   gb   smpb2 smpbb drnb2 vcnm vshb vss viomonitor_sample_hold wu=8 lu=14
 XSTB   gb    resb 0    vdda 0 0 vdda pa2 pi2 pr2 vbp vcp vcnm vdda 0 viomonitor_stage wu=8 lu=14
 Cwgb   gb    0    20f
 
-* The small S/H's bootstrap capacitors start empty, to time their charge with
-* every phase low, as in power-down.
+* ----------------------------------------------------------------------------
+* start state
+* ----------------------------------------------------------------------------
+* The run starts as after power-down, every phase low. The held gates start
+* at VSS, so the first track is the one after power-down, and the dummies'
+* bootstrap capacitors hold VDDA as they turn on. The small S/H's other
+* bootstrap capacitors start empty, to time their charge. These nodes float
+* in the operating point and are written down here, so it converges without
+* ngspice's transient fallback.
+Vss    vss   0    0
+.ic v(ga)=0 v(gb)=0
+.ic v(xsha.xbd.bt)={vdd} v(xsha.xbd.bb)=0 v(xshb.xbd.bt)={vdd} v(xshb.xbd.bb)=0
 .ic v(xsha.xbg.bt)=0 v(xsha.xbg.bb)=0 v(xsha.xbi.bt)=0 v(xsha.xbi.bb)=0
+
 
 .control
 set num_threads=1
 option reltol=1e-4
-save i(vsha) i(vshb) i(vina) i(vinb) v(ga) v(ina) v(xsha.dn) v(xsha.sgg) v(xsha.sgi)
-+    v(xsha.xbg.bt) v(xsha.xbg.bb) v(xsha.xbg.pg) v(xsha.xbg.pdm)
-+    v(xsha.xbi.bt) v(xsha.xbi.bb) v(xsha.xbi.pg) v(xsha.xbi.pdm)
-+    v(xsha.sgd) v(xsha.xbd.bt) v(xsha.xbd.bb) v(xsha.xbd.pg) v(xsha.xbd.pdm)
-+    v(smpa) v(smpba) v(drna) v(xsha.drnb) v(vdda)
-tran 0.1n 9.25u
 
-* held current after each window
-meas tran ha_a  avg i(vsha) from=4.25u  to=4.6u
-meas tran hb_a  avg i(vsha) from=5.25u  to=5.6u
-meas tran hc_a  avg i(vsha) from=7.875u to=8.225u
-meas tran hd_a  avg i(vsha) from=8.875u to=9.225u
-meas tran ha_b  avg i(vshb) from=4.25u  to=4.6u
-meas tran hb_b  avg i(vshb) from=5.25u  to=5.6u
-meas tran hc_b  avg i(vshb) from=7.875u to=8.225u
-meas tran hd_b  avg i(vshb) from=8.875u to=9.225u
+* ----------------------------------------------------------------------------
+* saved nodes
+* ----------------------------------------------------------------------------
+set hosts   = ( xsha  xshb  )
+set lines   = ( ina   inb   )
+set gates   = ( ga    gb    )
+set tracks  = ( smpa  smpb2 )
+set holds   = ( smpba smpbb )
+set drains  = ( drna  drnb2 )
+set cascode = ( vcn   vcnm  )
+set supply  = ( vsha  vshb  )
+save i(vsha) i(vshb) i(vina) i(vinb) v(vss) v(vdda)
+let n = 1
+while n <= 2
+  set p = $hosts[$&n]
+  save v($lines[$&n]) v($gates[$&n]) v($tracks[$&n]) v($holds[$&n]) v($drains[$&n])
+  save v($cascode[$&n]) v($supply[$&n])
+  save v({$p}.m) v({$p}.dn) v({$p}.sgg) v({$p}.sgi) v({$p}.sgd) v({$p}.drnb)
+  foreach boot xbg xbi xbd
+    save v({$p}.{$boot}.bt) v({$p}.{$boot}.bb) v({$p}.{$boot}.pg) v({$p}.{$boot}.pdm)
+  end
+  let n = n + 1
+end
 
-* input current at the end of the long windows
-meas tran ta_a  avg i(vina) from=3.95u  to=3.995u
-meas tran tc_a  avg i(vina) from=7.575u to=7.62u
-meas tran ta_b  avg i(vinb) from=3.95u  to=3.995u
-meas tran tc_b  avg i(vinb) from=7.575u to=7.62u
+tran 0.1n 6.5u
 
-* bootstrap charged from zero with the phases low
+* ----------------------------------------------------------------------------
+* held and tracked currents
+* ----------------------------------------------------------------------------
+* Each hold is read from 250 ns after it starts, and before the line current
+* steps.
+meas tran ha_a  avg i(vsha) from=2.5u   to=2.85u
+meas tran hb_a  avg i(vsha) from=3.5u   to=3.85u
+meas tran hc_a  avg i(vsha) from=5.125u to=5.475u
+meas tran hd_a  avg i(vsha) from=6.125u to=6.475u
+meas tran ha_b  avg i(vshb) from=2.5u   to=2.85u
+meas tran hb_b  avg i(vshb) from=3.5u   to=3.85u
+meas tran hc_b  avg i(vshb) from=5.125u to=5.475u
+meas tran hd_b  avg i(vshb) from=6.125u to=6.475u
+
+meas tran ta_a  avg i(vina) from=2.2u   to=2.245u
+meas tran tc_a  avg i(vina) from=4.825u to=4.87u
+meas tran ta_b  avg i(vinb) from=2.2u   to=2.245u
+meas tran tc_b  avg i(vinb) from=4.825u to=4.87u
+
+* bootstrap charged from empty with the phases low
 let boost = v(xsha.xbg.bt) - v(xsha.xbg.bb)
 let boostn = boost / v(vdda)
 meas tran boost_ns when boostn=0.99 cross=1
 let boost_ns = boost_ns * 1e9
-meas tran boost_v find boost at=0.99u
+meas tran boost_v find boost at=0.24u
 
 * gate switch opening ahead of the drain switch, Vgs through 0.4 V
 let vgsg = v(xsha.sgg) - v(ga)
 let vgsi = v(xsha.sgi) - v(ina)
-meas tran open_g when vgsg=0.4 fall=1 from=3.9u
-meas tran open_i when vgsi=0.4 fall=1 from=3.9u
+meas tran open_g when vgsg=0.4 fall=1 from=2.2u
+meas tran open_i when vgsi=0.4 fall=1 from=2.2u
 let lead = (open_i - open_g) * 1e9
 echo "gate_lead_ns = $&lead"
 
@@ -160,129 +194,88 @@ echo "injection_matched_30_pct = $&inj_b30"
 echo "boost_v = $&boost_v"
 echo "boost_charge_ns = $&boost_ns"
 
-* device stress in the small S/H, every pair of terminals
-let gg = v(xsha.sgg)
-let gi = v(xsha.sgi)
+* ----------------------------------------------------------------------------
+* device stress
+* ----------------------------------------------------------------------------
+* Every MOS of both S/Hs and their bootstraps, listed as drain, gate, source
+* and bulk, and every pair of the four terminals over the whole run.
 let stress = 0
-let pair = vecmax(abs(v(xsha.dn) - v(ga)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(ina) - v(xsha.dn)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.dn) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gg - v(xsha.dn)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gg - v(ga)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gi - v(ina)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gi - v(xsha.dn)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.bt) - gg))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.bt) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.pg) - v(xsha.xbg.bt)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.pg) - gg))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.pg) - v(xsha.xbg.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.pg) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.pg) - v(smpa)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(smpa) - v(xsha.xbg.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gg - v(xsha.xbg.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gg - v(xsha.xbg.pdm)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gg - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.pdm) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.pdm) - 0))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.bb) - 0))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.bb) - v(xsha.dn)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbg.bb) - v(xsha.drnb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.bt) - gi))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.bt) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.pg) - v(xsha.xbi.bt)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.pg) - gi))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.pg) - v(xsha.xbi.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.pg) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.pg) - v(drna)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(drna) - v(xsha.xbi.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gi - v(xsha.xbi.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gi - v(xsha.xbi.pdm)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gi - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.pdm) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.pdm) - 0))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.bb) - 0))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.bb) - v(ina)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbi.bb) - v(xsha.drnb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let bulk = vecmax(gg)
-let pair = vecmax(gi)
-let bulk = (bulk + pair + abs(bulk - pair)) / 2
-* dummy and its bootstrap
-let gd = v(xsha.sgd)
-let pair = vecmax(abs(v(xsha.xbd.bt) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.pg) - v(xsha.xbd.bt)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.pg) - gd))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.pg) - v(xsha.xbd.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.pg) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.pg) - v(smpba)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(smpba) - v(xsha.xbd.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gd - v(xsha.xbd.bb)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gd - v(xsha.xbd.pdm)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gd - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(gd - v(ga)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.pdm) - v(vdda)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.pdm) - 0))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.bb) - 0))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.bb) - v(ina)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(abs(v(xsha.xbd.bb) - v(smpa)))
-let stress = (stress + pair + abs(stress - pair)) / 2
-let pair = vecmax(gd)
-let bulk = (bulk + pair + abs(bulk - pair)) / 2
+let n = 1
+while n <= 2
+  set p   = $hosts[$&n]
+  set in  = $lines[$&n]
+  set g   = $gates[$&n]
+  set smp = $tracks[$&n]
+  set smb = $holds[$&n]
+  set drn = $drains[$&n]
+  set vc  = $cascode[$&n]
+  set vd  = $supply[$&n]
+  set devices = ( {$p}.m $g vss vss   {$p}.dn $vc {$p}.m vss )
+  set devices = ( $devices {$p}.dn {$p}.sgg $g vss   $g {$p}.sgd $g vss )
+  set devices = ( $devices $in {$p}.sgi {$p}.dn vss   {$p}.dn $drn $vd $vd )
+  set devices = ( $devices {$p}.drnb $drn $vd $vd   {$p}.drnb $drn vss vss )
+
+  * bootstraps: gate, source, on, off and reset
+  set boots = ( xbg {$p}.sgg $in $smp $smb {$p}.drnb )
+  set boots = ( $boots xbi {$p}.sgi $in $drn {$p}.drnb {$p}.drnb )
+  set boots = ( $boots xbd {$p}.sgd $in $smb $smp $smp )
+  let b = 1
+  while b < $#boots
+    let b1 = b + 1
+    let b2 = b + 2
+    let b3 = b + 3
+    let b4 = b + 4
+    let b5 = b + 5
+    set name = $boots[$&b]
+    set q   = {$p}.{$name}
+    set gt  = $boots[$&b1]
+    set src = $boots[$&b2]
+    set on  = $boots[$&b3]
+    set off = $boots[$&b4]
+    set rst = $boots[$&b5]
+    set devices = ( $devices {$q}.bt {$q}.bb {$q}.bt {$q}.bb   {$q}.bt $gt $vd {$q}.bt )
+    set devices = ( $devices {$q}.bb $rst vss vss   {$q}.bb $gt $src vss )
+    set devices = ( $devices $gt {$q}.pg {$q}.bt {$q}.bt   {$q}.pg $on {$q}.bb vss )
+    set devices = ( $devices {$q}.pg $gt {$q}.bb vss   {$q}.pg $on $vd $vd )
+    set devices = ( $devices {$q}.pg $gt {$q}.bt {$q}.bt   $gt $vd {$q}.pdm vss )
+    set devices = ( $devices {$q}.pdm $off vss vss   {$q}.pdm $off $vd $vd )
+    let b = b + 6
+  end
+
+  let k = 1
+  while k < $#devices
+    let k1 = k + 1
+    let k2 = k + 2
+    let k3 = k + 3
+    set t1 = $devices[$&k]
+    set t2 = $devices[$&k1]
+    set t3 = $devices[$&k2]
+    set t4 = $devices[$&k3]
+    let v1 = v($t1)
+    let v2 = v($t2)
+    let v3 = v($t3)
+    let v4 = v($t4)
+    let pair = vecmax(abs(v1 - v2))
+    let other = vecmax(abs(v1 - v3))
+    let pair = (pair + other + abs(pair - other)) / 2
+    let other = vecmax(abs(v2 - v3))
+    let pair = (pair + other + abs(pair - other)) / 2
+    let other = vecmax(abs(v1 - v4))
+    let pair = (pair + other + abs(pair - other)) / 2
+    let other = vecmax(abs(v2 - v4))
+    let pair = (pair + other + abs(pair - other)) / 2
+    let other = vecmax(abs(v3 - v4))
+    let pair = (pair + other + abs(pair - other)) / 2
+    if pair > 1.98
+      echo "over 1.98 V: $t1 $t2 $t3 $t4, $&pair V"
+    end
+    let other = pair
+    let stress = (stress + other + abs(stress - other)) / 2
+    let k = k + 4
+  end
+  let n = n + 1
+end
 echo "stress_max_v = $&stress"
-echo "gate_bulk_max_v = $&bulk"
 
 echo "tracking_error_pct = $&tracking"
 .endc

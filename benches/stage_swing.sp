@@ -58,6 +58,14 @@ Cwd    d     0    5f
 Cwdb   db    0    5f
 
 * ----------------------------------------------------------------------------
+* start state
+* ----------------------------------------------------------------------------
+* Every phase is low at 0, as after power-down. The held gates and the
+* dummies' bootstrap capacitors float there, so they are written down.
+.ic v(g)=0 v(gn)=0
+.ic v(xsh.xbd.bt)={vdd} v(xsh.xbd.bb)=0 v(xnx.xbd.bt)={vdd} v(xnx.xbd.bb)=0
+
+* ----------------------------------------------------------------------------
 * vbp load
 * ----------------------------------------------------------------------------
 * The source array feeds the stage under test from slice 1's units and the
