@@ -36,7 +36,10 @@ XBI    sgi   in   drn  drnb drnb vdda vss viomonitor_bootstrap
 * The dummy is bootstrapped like the switch, so both channels hold charge for
 * VDDA above the line. With the dummy on smpb its channel shrank as g rose,
 * and the left-over injection took the doubling gain to 1.991 at tt.
-XBD    sgd   in   smpb smp  smp  vdda vss viomonitor_bootstrap
+* It turns on with drnb, after the gate switch has opened. Turning on with the
+* gate switch, its bottom plate took its charge from the line while the gate
+* switch was still closing, and the held gate kept part of that dip.
+XBD    sgd   in   drnb drn  drn  vdda vss viomonitor_bootstrap
 
 * drn complement
 XIP    drnb  drn  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
