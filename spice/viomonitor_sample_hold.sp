@@ -10,8 +10,11 @@ XM1    m     g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*w
 XM2    m     g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
 
 * cascode
-* Half the output cascode's width at half its current, so both unit drains sit alike
-XMC    dn    vcn  m    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half the output cascode's width at half its current, so both unit drains sit
+* alike. w=4 for the small memory and w=12 for the matched one (wu=8). With
+* w=4 the matched units sat at Vdsat at 29.6 uA at ff_hot, and w=12 leaves
+* them and the cascode 84 to 93 mV above it.
+XMC    dn    vcn  m    vss  sky130_fd_pr__nfet_01v8_lvt w={2*wu-4} l=0.5 ad={0.29*(2*wu-4)} as={0.29*(2*wu-4)} pd={2*(2*wu-4+0.29)} ps={2*(2*wu-4+0.29)}
 
 * gate switch and half-size dummy
 XSG    dn    sgg  g    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

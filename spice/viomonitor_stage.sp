@@ -9,7 +9,8 @@ XO1    ou    g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*w
 XO2    ou    g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
 XO3    ou    g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
 XO4    ou    g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
-XOC    res   vcn  ou   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Twice the S/H cascode's width, w=8 on small units and w=24 on matched ones
+XOC    res   vcn  ou   vss  sky130_fd_pr__nfet_01v8_lvt w={4*wu-8} l=0.5 ad={0.29*(4*wu-8)} as={0.29*(4*wu-8)} pd={2*(4*wu-8+0.29)} ps={2*(4*wu-8+0.29)}
 
 * PMOS sources
 * The units sit in viomonitor_sources, on the ports pa (2 Ib + Ra, four units),
