@@ -692,6 +692,136 @@ the one unit geometry of the array and is listed as unmet. A 40-sample sigma
 is known to about 11%, so the row needs about 15% more unit area to hold
 with margin, and that adds to the vbp capacitance that sets the wake-up.
 
+2.13 S/H stress, tracking and the slice listing
+-----------------------------------------------
+
+``sh_tracking`` reached its operating point only through ngspice's transient
+fallback, after gmin and source stepping had failed (signoff sim at tt,
+schematic, commit 6a4eef6). The bench starts with every phase low, and in
+that state the held gates and the dummies' bootstrap capacitors float. The
+deck now writes these nodes down with ``.ic``: the held gates at VSS, as
+after power-down, so the first track is the one after power-down, and the
+dummies' capacitors at VDDA. The operating point then converges directly.
+``slice_op``, ``stage_swing`` and ``comparator`` start the same way.
+
+The same deck gave 0.1054% at tt with its 0.1 ns step, 0.0996% with 0.05 ns
+and 0.1266% with a 2 ns step limit (scratch copies of the tt run), so it
+keeps the 0.1 ns step. Its held-current windows also took in the first
+25 ns after a line step, which moves the held gate through the dummy, and
+now end before it. The deck was shortened from 9.25 to 6.5 us.
+
+With the defined start the small S/H still fell 0.092% at tt (scratch,
+commit 6a4eef6 with the new deck). After six ticks and after 2 us of
+tracking its gate agreed within 2 uV and its input current within 0.1 nA,
+so the error came from the opening. The dummy's bootstrap turned on at the
+edge on which the gate switch opened, and its bottom plate, reset to VSS
+while tracking, took its charge from the line. The line and dn fell about
+150 mV within 0.2 ns while the gate switch was still closing, and the held
+gate followed part of that dip. How much it kept depended on the gate
+switch's turn-off edge, which depended on the level that the bootstrap's
+pull-down midpoint (pdm) had reached. That node charges through XPDC in weak
+inversion for microseconds while the switch is on (1.40 V after 2 us, 1.35 V
+after six ticks), so the held gate differed by 0.1 mV between a long and a
+short track.
+
+The dummy now turns on with drnb, about 3 ns after the gate switch has
+opened, so its whole channel charge comes from the held gate and the line's
+dip no longer reaches it. The small S/H's injection at 10 uA fell from
+-0.55% to -0.31% at tt. Holding pdm at VDDA while on was tried first and
+gave 0.184% at tt with the old dummy timing, and with the new timing 0.065%
+for the small S/H but 0.107% for the matched one at ff_hot (scratch), so it
+was not kept. The matched cascode change described below followed, and the
+figures are from ``signoff sim`` (schematic, commit b2a3b7e).
+
+==========================  ==========  ==========  ==========
+Figure                      tt          ss_cold     ff_hot
+==========================  ==========  ==========  ==========
+small S/H rise              0.004%      0.003%      0.023%
+small S/H fall              0.014%      0.005%      0.101%
+matched S/H rise            0.000%      0.002%      0.007%
+matched S/H fall            0.055%      0.011%      0.093%
+device stress               2.68 V      2.65 V      2.77 V
+doubling gain               1.9981      1.9964      1.9964
+==========================  ==========  ==========  ==========
+
+At ff_hot the row stays open at 0.101%. The small S/H's tracked gates agree
+within 9 uV after six ticks and after 2 us, while its held gates differ by
+0.12 mV (scratch copy of the ff_hot run at commit f27735c), so part of the
+opening still depends on the time on, through pdm. The matched S/H falls
+with a time constant of 53 ns there and is 0.29 mV from its final gate
+after six ticks, about 0.15% of 10 uA, of which the opening's own history
+takes back part. Six ticks are about seven time constants against the eight
+that the matched sizing assumed, so its fall at ff_hot is limited by
+settling, and holding pdm at VDDA, which removes the history, shows it.
+
+The stress figure is the largest voltage between any two terminals, bulk
+included, of every device of both S/Hs and their bootstraps over the run.
+At every corner it is set by a boosted gate (line plus about 0.9 VDDA)
+against the grounded p-substrate under the switch, the dummy, the bootstrap
+switch XBS, XPGH and the drain of XPDC. This needs the boosted NMOS devices
+in isolated p-wells tied to their sources. Without the bulk, the drain
+switch's gate and dn still reach 2.08 V at ff_hot in normal steps (dn at
+VDDA and the gate below VSS at the track start), and the first track after
+power-down puts 2.15 to 2.25 V between the gate switch's gate and the held
+gate there (scratch copy of the ff_hot run). The row is listed as unmet.
+
+``slice_op`` was an operating point with static phases, which never charged
+the bootstraps, so the switches did not conduct and the residue nodes
+railed. It is now a 5.25 us transient from the defined start with the real
+S/H phases. Four conversions hold 10.2, 19.8, 20.2 and 29.8 uA, and each
+device is read 100 ns into the hold (clamp state, slice 4's units) and
+15 ns before the end of the transfer into the next slice's matched S/H
+(transfer state, slice 1's units). The lvt cascodes XMC and XOC, which the
+static listing had put 20 to 48 mV above Vdsat at ff_hot, are not listed at
+any corner once the nodes no longer rail.
+
+The first transient listing (commit f27735c) gave 4 devices at tt and at
+ff_hot, the next S/H's memory units at 29.6 uA, 38 to 40 mV above Vdsat at tt
+and -4 to 1 mV at ff_hot. A matched unit (w=8 l=14) has about twice the
+Vdsat of a small one, while its drain sat where the shared cascode size put
+it, vcnm less the Vgs of a w=4 cascode at 30 uA. The cascode width now
+follows the memory: w=4 for the small S/H and w=12 for the matched one, and
+the output cascode keeps twice that (w=8 and w=24), so memory and output
+drains still sit alike. In a scratch copy of the ff_hot listing, w=8 left
+the matched units 58 mV above Vdsat and w=12 left them 84 mV and the cascode
+88 mV. The small slices are unchanged.
+
+The listing then reads as follows (signoff sim, schematic, commit b2a3b7e).
+
+=========  ==========  ===================  ==========================================
+Corner     Devices     Smallest margin      Devices short of 50 mV
+=========  ==========  ===================  ==========================================
+tt         0           117.7 mV
+ss_cold    48          39.3 mV              A and R array units of slices 1 and 4,
+                                            39 to 46 mV at every held current
+ff_hot     0           55.4 mV
+=========  ==========  ===================  ==========================================
+
+At ss_cold the array units' drains sit at vcp plus the Vsg of their stage
+cascodes, and the units keep 39 to 46 mV where the I units keep 52 mV. A
+wider XPAC would lower pa, but the clamp-state XPAC keeps only 87 mV at
+ss_cold, and its edge bounds the compare swing that stage_swing judges, so
+the fix belongs to the vcp level and the row is listed as unmet.
+
+``stage_swing`` and ``stage_kick`` already held their S/H for 250 ns before
+it tracked, so its bootstraps were charged by the real phases, but the held
+gates started from whatever the operating point gave. They now start from
+the written-down state, as does ``comparator``, whose next S/H holds
+throughout. The figures are from ``signoff sim`` (schematic, commit f27735c,
+and tt again at commit b2a3b7e, which differs only in the matched cascodes).
+
+==================================  ==========  ==========  ==========
+Row                                 tt          ss_cold     ff_hot
+==================================  ==========  ==========  ==========
+stage_swing                         131.9 mV    52.1 mV     127.4 mV
+stage_kick                          0.3 uV      21.7 uV     1.9 uV
+comparator_resolution               0           0           0
+comparator_resolution_low_supply    0           0           0
+==================================  ==========  ==========  ==========
+
+comparator_resolution_low_supply now runs at 1.62 V at every corner instead
+of ff_hot alone, and every row of this section is judged at every corner.
+
 3 Tools
 =======
 
