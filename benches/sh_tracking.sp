@@ -104,7 +104,6 @@ Vss    vss   0    0
 .ic v(xsha.xbd.bt)={vdd} v(xsha.xbd.bb)=0 v(xshb.xbd.bt)={vdd} v(xshb.xbd.bb)=0
 .ic v(xsha.xbg.bt)=0 v(xsha.xbg.bb)=0 v(xsha.xbi.bt)=0 v(xsha.xbi.bb)=0
 
-
 .control
 set num_threads=1
 option reltol=1e-4
