@@ -763,7 +763,21 @@ in isolated p-wells tied to their sources. Without the bulk, the drain
 switch's gate and dn still reach 2.08 V at ff_hot in normal steps (dn at
 VDDA and the gate below VSS at the track start), and the first track after
 power-down puts 2.15 to 2.25 V between the gate switch's gate and the held
-gate there (scratch copy of the ff_hot run). The row is listed as unmet.
+gate there (scratch copy of the ff_hot run).
+
+A scratch copy of the tt and ff_hot runs at commit b2a3b7e tied the bulks of
+the boosted devices to their sources, as isolated p-wells would (XSG and XSD
+to g, XSI to the line, XBS and XPGH to bb, XPDC to pdm). The bulk terms then
+vanish, and the figure falls to 2.55 V at tt and 2.68 V at ff_hot. What is
+left is set by the held gate starting at VSS: the dummy's gate rides on the
+line while the held gate is still at VSS (2.55 to 2.68 V) and the gate
+switch's gate meets a held gate at VSS on the first track (2.11 to 2.27 V).
+At ff_hot the bootstraps' own devices also reach 2.14 to 2.21 V, because
+the boost is about 0.9 VDDA there. sh_tracking reads 0.058% at tt and
+0.099% at ff_hot in that copy. Meeting the row needs isolated p-wells, a
+boost near 0.6 VDDA, which the switches without body effect can still use
+at ss_cold, and a held gate that does not start at VSS after power-down. The
+row is listed as unmet.
 
 ``slice_op`` was an operating point with static phases, which never charged
 the bootstraps, so the switches did not conduct and the residue nodes
