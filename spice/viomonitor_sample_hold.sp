@@ -10,8 +10,11 @@ XM1    m     g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*w
 XM2    m     g    vss  vss  sky130_fd_pr__nfet_01v8     w={wu} l={lu} ad={0.29*wu} as={0.29*wu} pd={2*(wu+0.29)} ps={2*(wu+0.29)}
 
 * cascode
-* Half the output cascode's width at half its current, so both unit drains sit alike
-XMC    dn    vcn  m    vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half the output cascode's width at half its current, so both unit drains sit
+* alike. w=4 for the small memory and w=12 for the matched one (wu=8). With
+* w=4 the matched units sat at Vdsat at 29.6 uA at ff_hot, and w=12 leaves
+* them and the cascode 84 to 93 mV above it.
+XMC    dn    vcn  m    vss  sky130_fd_pr__nfet_01v8_lvt w={2*wu-4} l=0.5 ad={0.29*(2*wu-4)} as={0.29*(2*wu-4)} pd={2*(2*wu-4+0.29)} ps={2*(2*wu-4+0.29)}
 
 * gate switch and half-size dummy
 XSG    dn    sgg  g    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -36,7 +39,10 @@ XBI    sgi   in   drn  drnb drnb vdda vss viomonitor_bootstrap
 * The dummy is bootstrapped like the switch, so both channels hold charge for
 * VDDA above the line. With the dummy on smpb its channel shrank as g rose,
 * and the left-over injection took the doubling gain to 1.991 at tt.
-XBD    sgd   in   smpb smp  smp  vdda vss viomonitor_bootstrap
+* It turns on with drnb, after the gate switch has opened. Turning on with the
+* gate switch, its bottom plate took its charge from the line while the gate
+* switch was still closing, and the held gate kept part of that dip.
+XBD    sgd   in   drnb drn  drn  vdda vss viomonitor_bootstrap
 
 * drn complement
 XIP    drnb  drn  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
