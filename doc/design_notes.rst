@@ -835,6 +835,7 @@ comparator_resolution_low_supply    0           0           0
 
 comparator_resolution_low_supply now runs at 1.62 V at every corner instead
 of ff_hot alone, and every row of this section is judged at every corner.
+
 2.14 Conveyor lag as measured
 -----------------------------
 
