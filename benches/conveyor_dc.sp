@@ -13,9 +13,10 @@ Vpd    pd    0  {vdd*down}
 Vpdb   pdb   0  {vdd*(1-down)}
 Vtrk   trk   0  {vdd}
 Vtrkb  trkb  0  0
-Iref   vdda  iref 10u
-Rref   vdda  iref 10meg
-Cref   iref  0    1p
+Iref   vdda  irefs 10u
+Rref   vdda  irefs 10meg
+Cref   irefs 0    1p
+Vref   irefs iref 0
 Ipd    iin   0    0
 Cpd    iin   0    {cpd}
 Rdark  iin   0    1g
@@ -46,11 +47,12 @@ Vunit  unit  0    0.8
 
 .control
 set num_threads=1
-save i(vout) i(vconv) i(vunit) v(iin)
+save i(vout) i(vconv) i(vunit) i(vref) v(iin)
 
 * transfer
 * The offset is taken against the bench's own PMOS unit, which is the pedestal
-* that the slices subtract. The pedestal error is taken against 10 uA.
+* that the slices subtract. The pedestal error is taken against the current
+* that enters IREF, which the source's 10 MOhm lifts above 10 uA.
 dc ipd 0 10u 1u
 let iout = i(vout)
 let span = length(iout) - 1
@@ -59,7 +61,8 @@ let fit = iout[0] + gain * vector(span + 1) * 1u
 let error = vecmax(abs(iout - fit)) * 1e9
 let unit = i(vunit)
 let offset = (iout[0] - unit[0]) * 1e9
-let pedestal = (iout[0] - 10u) * 1e9
+let pin = i(vref)
+let pedestal = (iout[0] - pin[0]) * 1e9
 let viin = v(iin)
 let low = vecmin(viin)
 let high = vecmax(viin)

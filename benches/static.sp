@@ -26,19 +26,25 @@ Rpwd   pds   pd   50
 * 6.09375 us + n us. The first level is held through samples 0 and 1, so the
 * first sample after wake-up is not judged. Every later level steps half a
 * period before its one sample.
-Iref   vdda  iref 10u
-Rref   vdda  iref 10meg
-Cref   iref  0    1p
+* The converter measures the photocurrent against the current that enters
+* IREF, which Vref reads. The source's 10 MOhm adds 0.7 to 1.2% to the nominal
+* 10 uA over the corners, so each level is set in uA of a 10 uA full scale on
+* Vlevel and the photocurrent is that fraction of the pin current.
+Iref   vdda  irefs 10u
+Rref   vdda  irefs 10meg
+Cref   irefs 0    1p
+Vref   irefs iref 0
 
-Ipd    isense 0 pwl(
-+ 0          0.3516u    7.59375u   0.3516u    7.60375u   0.9766u    8.59375u   0.9766u
-+ 8.60375u   1.6016u    9.59375u   1.6016u    9.60375u   2.2266u    10.59375u  2.2266u
-+ 10.60375u  2.8516u    11.59375u  2.8516u    11.60375u  3.4766u    12.59375u  3.4766u
-+ 12.60375u  4.1016u    13.59375u  4.1016u    13.60375u  4.7266u    14.59375u  4.7266u
-+ 14.60375u  5.3516u    15.59375u  5.3516u    15.60375u  5.9766u    16.59375u  5.9766u
-+ 16.60375u  6.6016u    17.59375u  6.6016u    17.60375u  7.2266u    18.59375u  7.2266u
-+ 18.60375u  7.8516u    19.59375u  7.8516u    19.60375u  8.4766u    20.59375u  8.4766u
-+ 20.60375u  9.1016u    21.59375u  9.1016u    21.60375u  9.7266u)
+Vlevel level 0 pwl(
++ 0          0.3516    7.59375u   0.3516    7.60375u   0.9766    8.59375u   0.9766
++ 8.60375u   1.6016    9.59375u   1.6016    9.60375u   2.2266    10.59375u  2.2266
++ 10.60375u  2.8516    11.59375u  2.8516    11.60375u  3.4766    12.59375u  3.4766
++ 12.60375u  4.1016    13.59375u  4.1016    13.60375u  4.7266    14.59375u  4.7266
++ 14.60375u  5.3516    15.59375u  5.3516    15.60375u  5.9766    16.59375u  5.9766
++ 16.60375u  6.6016    17.59375u  6.6016    17.60375u  7.2266    18.59375u  7.2266
++ 18.60375u  7.8516    19.59375u  7.8516    19.60375u  8.4766    20.59375u  8.4766
++ 20.60375u  9.1016    21.59375u  9.1016    21.60375u  9.7266)
+Bpd    isense 0   I = i(Vref) * v(level) / 10
 Vsense iin   isense 0
 Cpd    iin   0    {cpd}
 Rdark  iin   0    1g
@@ -56,8 +62,8 @@ XSEQ   clk pd d1 d2 d3 d4 d5 d6 d7 pd_analog boost reset_odd compare_odd transfe
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
+save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(vref) v(iref)
 tran 2n 25.6u
-wrdata codes.txt v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
+wrdata codes.txt v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(vref) v(iref)
 .endc
 .end

@@ -25,13 +25,16 @@ Rpwd   pds   pd   50
 * ----------------------------------------------------------------------------
 * reference and photodiode
 * ----------------------------------------------------------------------------
-* Code 120.5 (9.4140625 uA) puts every reference near its full weight, so a
-* bias line that is still short of its value moves the code.
-Iref   vdda  iref 10u
-Rref   vdda  iref 10meg
-Cref   iref  0    1p
+* Code 120.5 puts every reference near its full weight, so a bias line that
+* is still short of its value moves the code. The converter measures the
+* photocurrent against the current that enters IREF, which Vref reads, so the
+* photocurrent is 120.5/128 of that current and not of the nominal 10 uA.
+Iref   vdda  irefs 10u
+Rref   vdda  irefs 10meg
+Cref   irefs 0    1p
+Vref   irefs iref 0
 
-Ipd    isense 0   9.4140625u
+Bpd    isense 0   I = i(Vref) * 0.94140625
 Vsense iin   isense 0
 Cpd    iin   0    {cpd}
 Rdark  iin   0    1g
@@ -49,8 +52,8 @@ XSEQ   clk pd d1 d2 d3 d4 d5 d6 d7 pd_analog boost reset_odd compare_odd transfe
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
+save v(pd) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(vref) v(iref)
 tran 2n 11.8u
-wrdata wake.txt v(pd) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense)
+wrdata wake.txt v(pd) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(vref) v(iref)
 .endc
 .end

@@ -16,6 +16,8 @@ TICK    = 62.5e-9
 PERIOD  = 16 * TICK
 LSB     = 78.125e-9
 EDGE    = 1e-9
+FULL_SCALE = 10e-6
+PIN_VOLTS  = 0.8
 LATENCY = 53
 CENTRES = [8 * level + 4 for level in range(16)]
 
@@ -53,6 +55,8 @@ def write_record(
     drop=(),
     window=None,
     volts=None,
+    reference=FULL_SCALE,
+    pin=PIN_VOLTS,
 ):
     """Write an ngspice-style wrdata table on an irregular time grid.
 
@@ -60,6 +64,8 @@ def write_record(
     latency_ticks later. Bits change half a tick before valid and hold, or,
     with window = (start, stop), carry the code only that long after the
     rise and sit at 0 V otherwise. volts maps (n, bit) to a bit voltage.
+    The IREF pin carries a constant reference current at a constant pin
+    voltage.
     """
     count = len(codes)
     samples = PERIOD * (1 + np.arange(count))
@@ -69,6 +75,8 @@ def write_record(
 
     # input current
     waves["i(vsense)"] = _steps(samples[1:] - PERIOD / 2, inputs[1:], inputs[0])
+    waves["i(vref)"] = [(0.0, reference)]
+    waves["iref"] = [(0.0, pin)]
 
     # valid
     points = [(0.0, 0.0)]
@@ -100,7 +108,7 @@ def write_record(
     time = np.union1d(corners, grid[gap > 0.2e-9])
 
     # table
-    names = ["time", "valid", *[f"code{bit}" for bit in range(6, -1, -1)], "i(vsense)"]
+    names = ["time", "valid", *[f"code{bit}" for bit in range(6, -1, -1)], "i(vsense)", "i(vref)", "iref"]
     names = [name for name in names if name not in drop]
     if order is not None:
         names = [names[index] for index in order]
@@ -111,7 +119,7 @@ def write_record(
         else:
             when, value = zip(*waves[name])
             table.append(np.interp(time, when, value))
-    header = [name if bare or name in ("time", "i(vsense)") else f"v({name})" for name in names]
+    header = [name if bare or name in ("time", "i(vsense)", "i(vref)") else f"v({name})" for name in names]
     lines = [" ".join(f"{name:<15}" for name in header)]
     lines += [" ".join(f"{value: .8e}" for value in row) for row in np.array(table).T]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -186,6 +194,34 @@ def test_off_centre_inputs_judged_by_floor(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# IREF pin current
+# ---------------------------------------------------------------------------
+def test_inputs_scaled_with_pin_current_exact(tmp_path):
+    reference = 1.012 * FULL_SCALE
+    inputs, codes = staircase()
+    inputs = [current * reference / FULL_SCALE for current in inputs]
+    result = measure(write_record(tmp_path / "r.txt", inputs, codes, reference=reference, pin=0.79))
+    assert result.code_error_max == 0
+    assert result.pin_current == pytest.approx(reference)
+    assert result.pin_voltage == pytest.approx(0.79)
+
+
+def test_ideal_taken_against_pin_current(tmp_path):
+    # 124.5 nominal LSB against a pin current 1.2% high is 123.0 LSB.
+    inputs, codes = staircase()
+    result = measure(write_record(tmp_path / "r.txt", inputs, codes, reference=1.012 * FULL_SCALE))
+    top = result.levels[-1].judged
+    assert (top.ideal, top.code, top.error) == (123, 124, 1)
+    assert result.levels[0].judged.ideal == 4
+
+
+def test_pin_current_not_positive_raises(tmp_path):
+    inputs, codes = staircase()
+    with pytest.raises(RecordError, match="IREF pin current"):
+        measure(write_record(tmp_path / "r.txt", inputs, codes, reference=0.0))
+
+
+# ---------------------------------------------------------------------------
 # Judged conversions
 # ---------------------------------------------------------------------------
 def test_settling_conversion_not_judged(tmp_path):
@@ -251,7 +287,7 @@ def test_reversed_bits_fail(tmp_path):
 
 def test_columns_found_by_name(tmp_path):
     inputs, codes = staircase()
-    order = [9, 8, 2, 0, 7, 4, 1, 6, 3, 5]
+    order = [9, 11, 8, 2, 0, 10, 7, 4, 1, 6, 3, 5]
     path = write_record(tmp_path / "r.txt", inputs, codes, order=order, bare=True)
     assert decode_codes(read_record(path))[1].tolist() == codes
     assert measure(path).code_error_max == 0
@@ -360,7 +396,7 @@ def _edit(path, line, change):
 @pytest.mark.parametrize(
     "change, reason",
     [
-        (lambda line: line.rsplit(" ", 1)[0], "has 9 fields"),
+        (lambda line: line.rsplit(" ", 1)[0], "has 11 fields"),
         (lambda line: line.replace(line.split()[3], "abc", 1), "non-numeric"),
         (lambda line: line.replace(line.split()[3], "nan", 1), "non-numeric"),
         (lambda line: "", "has 0 fields"),
@@ -413,8 +449,9 @@ def test_command_line_reports(good, capsys):
     assert main([str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == "code_error_max = 0"
-    assert len(lines) == 1 + 16 + 1
-    assert lines[1].split()[2:] == ["351.56", "4", "4", "0"]
+    assert len(lines) == 1 + 16 + 3
+    assert lines[1].split()[2:] == ["351.56", "10000.00", "4", "4", "0"]
+    assert lines[-3:-1] == ["iref_pin_ua = 10.0000", "iref_pin_v = 0.8000"]
 
 
 def test_command_line_truncated_record(good):

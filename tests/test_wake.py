@@ -17,6 +17,7 @@ PERIOD  = 16 * TICK
 LSB     = 78.125e-9
 EDGE    = 0.2e-9
 INPUT   = 120.5 * LSB
+FULL_SCALE = 10e-6
 RELEASE = 1.0001e-6
 FIRST   = 1.09375e-6 + 48 * TICK + 53 * TICK
 
@@ -35,6 +36,8 @@ def write_record(
     reversed_bits=False,
     drop=(),
     early_valid=None,
+    reference=FULL_SCALE,
+    pin=0.8,
 ):
     """An ngspice-style wrdata table of a wake run, on an irregular time grid.
 
@@ -73,6 +76,8 @@ def write_record(
                 points += [(change - EDGE / 2, points[-1][1]), (change + EDGE / 2, level)]
         waves[column] = points
     waves["i(vsense)"] = [(0.0, current)]
+    waves["i(vref)"] = [(0.0, reference)]
+    waves["iref"] = [(0.0, pin)]
 
     # irregular grid through every corner of the waves
     corners = [when for points in waves.values() for when, _ in points]
@@ -81,7 +86,7 @@ def write_record(
     time = np.union1d(np.array(corners + [stop]), grid[grid < stop])
 
     # table
-    names = ["time", "pd", "valid", *[f"code{bit}" for bit in range(6, -1, -1)], "i(vsense)"]
+    names = ["time", "pd", "valid", *[f"code{bit}" for bit in range(6, -1, -1)], "i(vsense)", "i(vref)", "iref"]
     names = [name for name in names if name not in drop]
     columns = []
     for name in names:
@@ -90,7 +95,7 @@ def write_record(
         else:
             when, value = zip(*waves[name])
             columns.append(np.interp(time, when, value))
-    header = [name if name in ("time", "i(vsense)") else f"v({name})" for name in names]
+    header = [name if name in ("time", "i(vsense)", "i(vref)") else f"v({name})" for name in names]
     lines = [" ".join(f"{name:<15}" for name in header)]
     lines += [" ".join(f"{value: .8e}" for value in row) for row in np.array(columns).T]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -143,7 +148,8 @@ def test_command_line_prints_wake(good, capsys):
     name, sign, value = lines[-1].split()
     assert (name, sign) == ("wake_us", "=")
     assert float(value) == pytest.approx(6.40615, abs=1e-4)
-    assert lines[2].split()[1:] == ["9414.06", "120", "120", "0"]
+    assert lines[2].split()[1:] == ["9414.06", "10000.00", "120", "120", "0"]
+    assert lines[-2] == "iref_pin_v = 0.8000"
 
 
 # ---------------------------------------------------------------------------
@@ -162,6 +168,15 @@ def test_wrong_code_leaves_no_figure(tmp_path, capsys, codes):
     captured = capsys.readouterr()
     assert "wake_us" not in captured.out
     assert "from ideal 120" in captured.err
+
+
+def test_ideal_follows_pin_current(tmp_path):
+    # 120.5 LSB of the nominal 10 uA against a pin current 1.2% high is 119.07 LSB.
+    high = measure(write_record(tmp_path / "a.txt", reference=1.012 * FULL_SCALE))
+    assert [conversion.ideal for conversion in high.conversions] == [119] * 3
+    scaled = measure(write_record(tmp_path / "b.txt", current=1.012 * INPUT, reference=1.012 * FULL_SCALE, pin=0.79))
+    assert [conversion.ideal for conversion in scaled.conversions] == [120] * 3
+    assert scaled.pin_voltage == pytest.approx(0.79)
 
 
 def test_input_twice_as_large_fails(tmp_path):
@@ -220,7 +235,7 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "wake_us" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("column", ["pd", "code4", "i(vsense)"])
+@pytest.mark.parametrize("column", ["pd", "code4", "i(vsense)", "i(vref)", "iref"])
 def test_missing_column_raises(tmp_path, column):
     path = write_record(tmp_path / "r.txt", drop=(column,))
     with pytest.raises(RecordError, match="missing columns"):

@@ -13,7 +13,8 @@ import numpy as np
 # Converter constants
 # ---------------------------------------------------------------------------
 BITS          = 7
-CODE_MAX      = 2**BITS - 1
+CODES         = 2**BITS
+CODE_MAX      = CODES - 1
 TICK          = 62.5e-9
 LATENCY_TICKS = 53
 LSB           = 78.125e-9
@@ -22,9 +23,11 @@ GARBLE_LOW    = 0.2
 GARBLE_HIGH   = 0.8
 LOGIC_FLOOR   = 0.5
 
-BIT_COLUMNS    = tuple(f"code{bit}" for bit in range(BITS))
-CURRENT_COLUMN = "i(vsense)"
-RECORD_COLUMNS = ("time", "valid", *BIT_COLUMNS, CURRENT_COLUMN)
+BIT_COLUMNS      = tuple(f"code{bit}" for bit in range(BITS))
+CURRENT_COLUMN   = "i(vsense)"
+REFERENCE_COLUMN = "i(vref)"
+PIN_COLUMN       = "iref"
+RECORD_COLUMNS   = ("time", "valid", *BIT_COLUMNS, CURRENT_COLUMN, REFERENCE_COLUMN, PIN_COLUMN)
 
 
 class RecordError(ValueError):
@@ -196,9 +199,24 @@ def decode_codes(record: dict[str, np.ndarray], logic_high: float | None = None)
 # ---------------------------------------------------------------------------
 # Static measurement
 # ---------------------------------------------------------------------------
-def ideal_code(current, lsb: float = LSB):
+def ideal_code(current, lsb=LSB):
     """Ideal code of an input current, floor(I / LSB) clipped to the code range."""
-    return np.clip(np.floor(np.asarray(current) / lsb), 0, CODE_MAX).astype(int)
+    return np.clip(np.floor(np.asarray(current) / np.asarray(lsb)), 0, CODE_MAX).astype(int)
+
+
+def sample_inputs(record: dict[str, np.ndarray], sample_times: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Input and IREF pin currents at the sampling instants.
+
+    The converter measures the input against the current that enters IREF,
+    so the LSB of each conversion is that current over 2**BITS.
+    """
+    time = record["time"]
+    currents = np.interp(sample_times, time, record[CURRENT_COLUMN])
+    references = np.interp(sample_times, time, record[REFERENCE_COLUMN])
+    if not (references > 0).all():
+        first = float(sample_times[int(np.argmax(~(references > 0)))])
+        raise RecordError(f"IREF pin current is not positive at {first * 1e6:.4f} us")
+    return currents, references
 
 
 @dataclass
@@ -208,6 +226,7 @@ class Conversion:
     current: float
     ideal: int
     code: int
+    reference: float = math.nan
 
     @property
     def error(self) -> int:
@@ -234,6 +253,8 @@ class StaticResult:
     levels: list[Level]
     code_error_max: int
     worst: Conversion
+    pin_current: float = math.nan
+    pin_voltage: float = math.nan
 
 
 def measure_static(
@@ -241,7 +262,6 @@ def measure_static(
     levels: int,
     latency_ticks: float = LATENCY_TICKS,
     tick: float = TICK,
-    lsb: float = LSB,
     logic_high: float | None = None,
 ) -> StaticResult:
     """Worst code error over runs of equal DC input, one judged conversion each.
@@ -249,7 +269,9 @@ def measure_static(
     A run is judged at its last conversion, and any earlier ones in it are
     settling conversions that are left out (the deck holds its first level
     through the first conversion after power-down release). The record must
-    hold exactly the stated number of levels.
+    hold exactly the stated number of levels. Each ideal code is taken
+    against the IREF pin current at its sampling instant, and the pin's
+    current and voltage are averaged over the judged conversions.
     """
     if levels < 1:
         raise ValueError("at least one level is needed")
@@ -260,17 +282,19 @@ def measure_static(
     time = record["time"]
     sample_times = valid_times - latency_ticks * tick
     inside = sample_times >= time[0]
-    currents = np.interp(sample_times, time, record[CURRENT_COLUMN])
-    ideals = ideal_code(currents, lsb)
+    currents, references = sample_inputs(record, sample_times)
+    ideals = ideal_code(currents, references / CODES)
     conversions = [
-        Conversion(float(valid_times[n]), float(sample_times[n]), float(currents[n]), int(ideals[n]), int(codes[n]))
+        Conversion(
+            float(valid_times[n]), float(sample_times[n]), float(currents[n]), int(ideals[n]), int(codes[n]), float(references[n])
+        )
         for n in np.flatnonzero(inside)
     ]
 
     # runs of equal input
     runs: list[list[Conversion]] = []
     for conversion in conversions:
-        if runs and abs(conversion.current - runs[-1][0].current) <= RUN_TOLERANCE * lsb:
+        if runs and abs(conversion.current - runs[-1][0].current) <= RUN_TOLERANCE * conversion.reference / CODES:
             runs[-1].append(conversion)
         else:
             runs.append([conversion])
@@ -281,4 +305,9 @@ def measure_static(
         raise RecordError(f"record holds {len(found)} input levels, {levels} expected")
 
     worst = max((level.judged for level in found), key=lambda conversion: conversion.error)
-    return StaticResult(found, worst.error, worst)
+
+    # IREF pin
+    judged_times = np.array([level.judged.sample_time for level in found])
+    pin_current = float(np.mean([level.judged.reference for level in found]))
+    pin_voltage = float(np.mean(np.interp(judged_times, time, record[PIN_COLUMN])))
+    return StaticResult(found, worst.error, worst, pin_current, pin_voltage)

@@ -15,7 +15,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--levels", type=int, default=16)
     parser.add_argument("--latency-ticks", type=float, default=LATENCY_TICKS)
     parser.add_argument("--tick-ns", type=float, default=62.5)
-    parser.add_argument("--lsb-na", type=float, default=78.125)
     options = parser.parse_args(argv)
     if options.levels < 1:
         parser.error("--levels must be at least 1")
@@ -27,20 +26,21 @@ def main(argv: list[str] | None = None) -> int:
             levels=options.levels,
             latency_ticks=options.latency_ticks,
             tick=options.tick_ns * 1e-9,
-            lsb=options.lsb_na * 1e-9,
         )
     except RecordError as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
 
     # report
-    print(f"{'level':>5}  {'time_us':>9}  {'input_na':>9}  {'ideal':>5}  {'code':>4}  {'error':>5}")
+    print(f"{'level':>5}  {'time_us':>9}  {'input_na':>9}  {'iref_na':>9}  {'ideal':>5}  {'code':>4}  {'error':>5}")
     for level in result.levels:
         conversion = level.judged
         print(
             f"{level.index:>5}  {conversion.valid_time * 1e6:>9.4f}  {conversion.current * 1e9:>9.2f}  "
-            f"{conversion.ideal:>5}  {conversion.code:>4}  {conversion.error:>5}"
+            f"{conversion.reference * 1e9:>9.2f}  {conversion.ideal:>5}  {conversion.code:>4}  {conversion.error:>5}"
         )
+    print(f"iref_pin_ua = {result.pin_current * 1e6:.4f}")
+    print(f"iref_pin_v = {result.pin_voltage:.4f}")
     print(f"code_error_max = {result.code_error_max}")
     return 0
 

@@ -11,19 +11,22 @@ import numpy as np
 
 from viomonitor.codes import (
     BIT_COLUMNS,
+    CODES,
     CURRENT_COLUMN,
     LATENCY_TICKS,
     LOGIC_FLOOR,
-    LSB,
+    PIN_COLUMN,
+    REFERENCE_COLUMN,
     TICK,
     Conversion,
     RecordError,
     decode_codes,
     ideal_code,
     read_record,
+    sample_inputs,
 )
 
-WAKE_COLUMNS = ("time", "pd", "valid", *BIT_COLUMNS, CURRENT_COLUMN)
+WAKE_COLUMNS = ("time", "pd", "valid", *BIT_COLUMNS, CURRENT_COLUMN, REFERENCE_COLUMN, PIN_COLUMN)
 WAKE_CODES   = 3
 TOLERANCE    = 1
 
@@ -33,6 +36,7 @@ class WakeResult:
     release: float
     conversions: list[Conversion]
     tolerance: int
+    pin_voltage: float
 
     @property
     def wake_time(self) -> float:
@@ -73,7 +77,6 @@ def measure_wake(
     codes: int = WAKE_CODES,
     latency_ticks: float = LATENCY_TICKS,
     tick: float = TICK,
-    lsb: float = LSB,
     tolerance: int = TOLERANCE,
     logic_high: float | None = None,
 ) -> WakeResult:
@@ -81,6 +84,8 @@ def measure_wake(
 
     The record must hold at least `codes` complete valid pulses, all after the
     release. A valid pulse still high at the end of the record is not judged.
+    Ideal codes are taken against the IREF pin current at each sampling
+    instant, and the pin voltage is read at the last one.
     """
     if codes < 1:
         raise ValueError("at least one code is needed")
@@ -99,13 +104,16 @@ def measure_wake(
     sample_times = valid_times - latency_ticks * tick
     if sample_times[0] < time[0]:
         raise RecordError(f"the first code was sampled at {sample_times[0] * 1e6:.4f} us, before the record starts")
-    currents = np.interp(sample_times, time, record[CURRENT_COLUMN])
-    ideals = ideal_code(currents, lsb)
+    currents, references = sample_inputs(record, sample_times)
+    ideals = ideal_code(currents, references / CODES)
     conversions = [
-        Conversion(float(valid_times[n]), float(sample_times[n]), float(currents[n]), int(ideals[n]), int(found[n]))
+        Conversion(
+            float(valid_times[n]), float(sample_times[n]), float(currents[n]), int(ideals[n]), int(found[n]), float(references[n])
+        )
         for n in range(valid_times.size)
     ]
-    return WakeResult(release, conversions, tolerance)
+    pin_voltage = float(np.interp(sample_times[-1], time, record[PIN_COLUMN]))
+    return WakeResult(release, conversions, tolerance, pin_voltage)
 
 
 # ---------------------------------------------------------------------------
@@ -117,7 +125,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--codes", type=int, default=WAKE_CODES)
     parser.add_argument("--latency-ticks", type=float, default=LATENCY_TICKS)
     parser.add_argument("--tick-ns", type=float, default=62.5)
-    parser.add_argument("--lsb-na", type=float, default=78.125)
     options = parser.parse_args(argv)
     if options.codes < 1:
         parser.error("--codes must be at least 1")
@@ -129,7 +136,6 @@ def main(argv: list[str] | None = None) -> int:
             codes=options.codes,
             latency_ticks=options.latency_ticks,
             tick=options.tick_ns * 1e-9,
-            lsb=options.lsb_na * 1e-9,
         )
     except RecordError as error:
         print(f"wake error: {error}", file=sys.stderr)
@@ -137,12 +143,13 @@ def main(argv: list[str] | None = None) -> int:
 
     # report
     print(f"release at {result.release * 1e6:.4f} us")
-    print(f"{'time_us':>9}  {'input_na':>9}  {'ideal':>5}  {'code':>4}  {'diff':>4}")
+    print(f"{'time_us':>9}  {'input_na':>9}  {'iref_na':>9}  {'ideal':>5}  {'code':>4}  {'diff':>4}")
     for conversion in result.conversions:
         print(
-            f"{conversion.valid_time * 1e6:>9.4f}  {conversion.current * 1e9:>9.2f}  "
+            f"{conversion.valid_time * 1e6:>9.4f}  {conversion.current * 1e9:>9.2f}  {conversion.reference * 1e9:>9.2f}  "
             f"{conversion.ideal:>5}  {conversion.code:>4}  {conversion.error:>4}"
         )
+    print(f"iref_pin_v = {result.pin_voltage:.4f}")
 
     # A wrong code voids the wake time, because the converter is not awake.
     # signoff quotes the first log line that holds the word error.
