@@ -28,9 +28,12 @@ Vlow   low   0    0
 * ----------------------------------------------------------------------------
 * reference and photodiode
 * ----------------------------------------------------------------------------
-Iref   vdda  iref 10u
-Rref   vdda  iref 10meg
-Cref   iref  0    1p
+* The copies are judged against the current that enters the pin, read by
+* Vref, because the source's 10 MOhm adds about 1% to the nominal 10 uA.
+Iref   vdda  irefs 10u
+Rref   vdda  irefs 10meg
+Cref   irefs 0    1p
+Vref   irefs iref 0
 Ipd    iin   0    5u
 Cpd    iin   0    {cpd}
 Rdark  iin   0    1g
@@ -50,10 +53,26 @@ Vnm    nm    0    0.9
 XNU    nu    iref 0    0    sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNUC   nm    xadc.vcn nu   0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
+* The stage's other two cascode widths, Rb (two units, w=8) and 2 Ib + Ra
+* (four units, w=16), into the same 0.9 V. Their gates follow vbp through a
+* bench buffer, because six more units would add some 40 pF to the line and
+* slow its settling.
+Ebp    vbq   0    xadc.vbp 0 1
+Vp2    p2    0    0.9
+XP2A   u2    vbq      vdda vdda sky130_fd_pr__pfet_01v8     w=72 l=18 ad=20.88 as=20.88 pd=144.6 ps=144.6
+XP2B   u2    vbq      vdda vdda sky130_fd_pr__pfet_01v8     w=72 l=18 ad=20.88 as=20.88 pd=144.6 ps=144.6
+XP2K   p2    xadc.vcp u2   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vp4    p4    0    0.9
+XP4A   u4    vbq      vdda vdda sky130_fd_pr__pfet_01v8     w=72 l=18 ad=20.88 as=20.88 pd=144.6 ps=144.6
+XP4B   u4    vbq      vdda vdda sky130_fd_pr__pfet_01v8     w=72 l=18 ad=20.88 as=20.88 pd=144.6 ps=144.6
+XP4C   u4    vbq      vdda vdda sky130_fd_pr__pfet_01v8     w=72 l=18 ad=20.88 as=20.88 pd=144.6 ps=144.6
+XP4D   u4    vbq      vdda vdda sky130_fd_pr__pfet_01v8     w=72 l=18 ad=20.88 as=20.88 pd=144.6 ps=144.6
+XP4K   p4    xadc.vcp u4   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 .control
 set num_threads=1
 option method=gear
-save i(vpm) i(vnm) v(count)
+save i(vpm) i(vnm) i(vp2) i(vp4) i(vref) v(iref) v(count)
 tran 5n 12u
 
 * The first sampling instant ends the settling count after release. The final
@@ -75,11 +94,26 @@ meas tran exit_p when band_p=0.05 fall=last
 meas tran exit_n when band_n=0.05 fall=last
 let settle_us = (max(exit_p, exit_n) - 1u) * 1e6
 
+* copies against the pin current
+meas tran ipin_final avg i(vref) from=10u to=12u
+meas tran i2_final avg i(vp2) from=10u to=12u
+meas tran i4_final avg i(vp4) from=10u to=12u
+meas tran vpin_final avg v(iref) from=10u to=12u
+let copy1 = (ip_final / ipin_final - 1) * 100
+let copy2 = (i2_final / 2 / ipin_final - 1) * 100
+let copy4 = (i4_final / 4 / ipin_final - 1) * 100
+let copies_max = max(abs(copy1), max(abs(copy2), abs(copy4)))
+
 let ip_ua = ip_final * 1e6
 let in_ua = -in_final * 1e6
 echo "pmos_copy_ua = $&ip_ua"
 echo "nmos_copy_ua = $&in_ua"
 echo "line_error_pct = $&error_max"
 echo "settle_us = $&settle_us"
+echo "copy_w4_pct = $&copy1"
+echo "copy_w8_pct = $&copy2"
+echo "copy_w16_pct = $&copy4"
+echo "bias_copies_pct = $&copies_max"
+echo "iref_pin_v = $&vpin_final"
 .endc
 .end

@@ -5,15 +5,18 @@
 
 * reference diode
 * The IREF node is the gate line of the sinks below and of nothing outside
-* this block. W=16 L=8 keeps Vdsat near 0.15 V at ss_cold, so the sinks under
-* vbp, whose drains sit at only 0.22 V there, stay saturated and long.
+* this block. W=16 L=8 keeps Vdsat near 0.15 V at ss_cold, where the sinks'
+* drains sit at vbp, only 0.22 V. At ff_hot the pin sits at 0.70 V, below
+* vbp's 0.74 V, so the cascode runs in triode there and is made wide to leave
+* nref within 0.07 V of vbp.
 XNREF  nref  iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNREFC iref  vcr  nref vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREFC iref  vcr  nref vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vbp line
 * Ten units of the array's geometry at 10 uA each, so that every big source
 * carries the diode's density. wb and lb must equal those of
-* viomonitor_sources. The cascode holds the units at the copies' drain level.
+* viomonitor_sources. Eleven sinks feed the ten units and the vcr replica
+* unit, all with their drains at vbp like the reference diode's.
 XNP1   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNP2   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNP3   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -24,17 +27,27 @@ XNP7   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64
 XNP8   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNP9   vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNP10  vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPP1   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP2   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP3   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP4   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP5   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP6   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP7   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP8   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP9   pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPP10  pp    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
-XPPC   vbp   vcp  pp   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNP11  vbp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPP1   pp1   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP2   pp1   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP3   pp2   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP4   pp2   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP5   pp3   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP6   pp3   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP7   pp4   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP8   pp4   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP9   pp5   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+XPP10  pp5   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*wb} as={0.29*wb} pd={2*(wb+0.29)} ps={2*(wb+0.29)}
+* Cascodes of the stage's middle geometry, w=8 for two units. The stage's
+* cascodes of w=4, 8 and 16 differ in source level by some 10 mV at ss_cold,
+* where the units have about 50 mV of room, so a copy follows its cascode's
+* width by up to 0.4%. One w=40 cascode left every stage copy 0.1 to 0.3%
+* high there.
+XPPC1  vbp   vcp  pp1  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPPC2  vbp   vcp  pp2  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPPC3  vbp   vcp  pp3  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPPC4  vbp   vcp  pp4  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPPC5  vbp   vcp  pp5  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fast-start leg
 * While boost is high, ten more sinks and ten w=36.6 l=9.2 units, which carry
@@ -81,10 +94,9 @@ XPRC   pre   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.
 XPRS   iref  pdb  pre  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcp line
-* XPC1, XPN and XPNM are units of the array's small class, which carries the
-* diode's density. With w=8 l=2 they ran 15 to 18% high, which lifted vcn by
-* 67 mV at ff_hot and took the doubling gain there to 1.9936. XPR keeps
-* w=8 l=2 on purpose, for the higher vcr.
+* XPC1, XPN, XPNM and XRU are units of the array's small class, which
+* carries the diode's density. With w=8 l=2 they ran 15 to 18% high, which
+* lifted vcn by 67 mV at ff_hot and took the doubling gain there to 1.9936.
 * A unit in series with a narrow cascode replica puts vcp 40 to 160 mV above
 * VSS. At ss_cold the copies' units then keep about 50 mV above Vdsat, with
 * XNC in triode, which only lowers the replica's current.
@@ -98,13 +110,16 @@ XPN    vcn   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as
 XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcr line
-* The reference cascode has its own gate line, about 50 mV above vcn, which
-* puts nref where the copies come closest to IREF. On vcn itself the copies
-* ran 0.14% higher at tt and the code at 120.5 read 118. The follower lifts
-* vcr during boost, so the reference cascode conducts before vbp has fallen.
-* Without it iref overshot by up to 0.27 V and vbp undershot.
-XPR    vcr   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNR    vcr   vcr  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The reference cascode's gate sits one cascode Vgs above vbp, taken from a
+* replica of the cascode whose source is vbp, so nref follows vbp at every
+* corner. Its unit's 10 uA enters vbp and the eleventh sink takes it out. The
+* old vcr, a fixed diode, left nref 0.22 V above vbp at ss_cold and the copies
+* 1.5% low. The follower lifts vcr during boost, so the reference cascode
+* conducts before vbp has fallen. Without it iref overshot by up to 0.27 V
+* and vbp undershot.
+XRU    pr    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
+XRUC   vcr   vcp  pr   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR    vcr   vcr  vbp  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XVB    vdda  boost vcr  vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcnm line
