@@ -27,10 +27,10 @@ Rdark  iin   0    1g
 XBIAS  iref vbp vcp vcn vcnm pd pdb 0 vdda 0 viomonitor_bias
 XCONV  iin  out trk trkb pd po pi vbp vcp vddc 0 viomonitor_conveyor
 * The source array sits on the conveyor's own supply, so the supply current
-* counts the conveyor's seven units. Slice 1's transfer pedestal pi1 is the
-* comparison unit below, whose current is taken out of the supply figure. The
+* counts the conveyor's seven units. Slice 1's 2 Ib + Ra source pa1 feeds the
+* comparison below, whose current is taken out of the supply figure. The
 * other slice outputs are tied to the array's own supply and carry nothing.
-XSRC   po pi vddc pu vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc
+XSRC   po pi pa vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc vddc
 +      vddc vddc vddc vddc vddc vddc vbp vddc viomonitor_sources
 Vout   out   outs 0
 * The load is S/H 1's memory diode-connected through its cascode. The drain
@@ -39,19 +39,20 @@ XLC    outs  vcn  lm   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 XL1    lm    outs 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2    lm    outs 0    0    sky130_fd_pr__nfet_01v8     w=4 l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pedestal as the slices receive it
-* Slice 1's transfer pedestal unit from the array and a cascode into the S/H
-* input level, for comparison
-XPUC   unit  vcp  pu   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vunit  unit  0    0.8
+* pedestal as slice 1 receives it
+* Slice 1 compares twice the held current with 2 Ib + Ra, four array units
+* behind the stage's w=16 cascode, so a quarter of that source is the pedestal
+* the conveyor must match. The residue node sits near 0.9 V when clamped.
+XPAC   unit  vcp  pa   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Vunit  unit  0    0.9
 
 .control
 set num_threads=1
 save i(vout) i(vconv) i(vunit) i(vref) v(iin)
 
 * transfer
-* The offset is taken against the bench's own PMOS unit, which is the pedestal
-* that the slices subtract. The pedestal error is taken against the current
+* The offset is taken against a quarter of slice 1's 2 Ib + Ra, the pedestal
+* that slice 1 subtracts. The pedestal error is taken against the current
 * that enters IREF, which the source's 10 MOhm lifts above 10 uA.
 dc ipd 0 10u 1u
 let iout = i(vout)
@@ -60,7 +61,7 @@ let gain = (iout[span] - iout[0]) / 10u
 let fit = iout[0] + gain * vector(span + 1) * 1u
 let error = vecmax(abs(iout - fit)) * 1e9
 let unit = i(vunit)
-let offset = (iout[0] - unit[0]) * 1e9
+let offset = (iout[0] - unit[0] / 4) * 1e9
 let pin = i(vref)
 let pedestal = (iout[0] - pin[0]) * 1e9
 let viin = v(iin)

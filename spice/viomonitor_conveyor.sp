@@ -26,10 +26,13 @@ XCG    cgd   gate iin  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8
 
 * drain source, 2 Ib
 * The two units sit in viomonitor_sources on pi, the five of the output source
-* on po, so that they share the slices' unit geometry and array. Cascodes are
-* wide to keep the units saturated at ss_cold and the output current steady
-* over the S/H input swing.
-XPIC   cgd   vcp  pi   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* on po, so that they share the slices' unit geometry and array. The cascodes
+* repeat the stage's: the drain source is built like Rb (w=8) and the output
+* source like 2 Ib + Ra and B together (w=16 and w=4). At ss_cold the units
+* follow their cascode's width by up to 0.4%, and the pedestal 5 Ib - 4 Ib
+* multiplies that fivefold. With cascodes of twice the stage's width the
+* pedestal sat 79 nA above slice 1's units at ss_cold.
+XPIC   cgd   vcp  pi   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * diode and standing current
 * The diode takes what the common gate leaves of 2 Ib, and XS mirrors it 1:1 out
@@ -49,8 +52,10 @@ XOCO   out   nco  no   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.3
 XOCD   dump  ncd  no   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output source, Ib + 4 Ib, five array units on po
-XPCO   out   pco  po   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPCD   dump  pcd  po   vdda sky130_fd_pr__pfet_01v8     w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPCO   out   pco  po   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPCOB  out   pco  po   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPCD   dump  pcd  po   vdda sky130_fd_pr__pfet_01v8     w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPCDB  dump  pcd  po   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dump diode
 * Two units put the dump at the S/H input level for Ib + 2 Iin.
