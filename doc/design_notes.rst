@@ -692,6 +692,171 @@ the one unit geometry of the array and is listed as unmet. A 40-sample sigma
 is known to about 11%, so the row needs about 15% more unit area to hold
 with margin, and that adds to the vbp capacitance that sets the wake-up.
 
+2.12 Full scale at the corners
+------------------------------
+
+The full scale is the ratio of the slice references to the current that
+enters IREF, times the conveyor's gain over two. At commit 6a4eef6
+``static`` read codes 36 to 124 one low at tt, 44 to 124 one high at ss_cold
+and 84 to 124 two low at ff_hot, and ``wake`` read 118 for 120 at ff_hot
+(CI run, schematic). Three causes were found and each was fixed where it
+arose.
+
+The IREF pin sits at the reference diode's gate, so the bench source's
+10 MOhm to VDDA delivers more than its nominal 10 uA. The benches that judge
+codes (``static``, ``wake``) and the two that compare with IREF
+(``conveyor_dc``, ``bias_settling``) now read the current that enters the pin
+with a 0 V source in series with it. The ideal code of each conversion is
+taken against that current at its sampling instant, and the photocurrent is
+set as a fraction of it (the code-centre level times the pin current over
+10 uA), with the photodiode model's cpd and 1 GOhm kept. ``static`` prints
+the pin's current and voltage as ``iref_pin_ua`` and ``iref_pin_v``, and
+``wake`` prints ``iref_pin_v``. The pin voltages below are the ones the
+datasheet must state.
+
+The PMOS copies of the bias ran 1.47% below the pin current at ss_cold and
+0.51% above it at ff_hot (scratch operating point at commit 6a4eef6, a unit
+behind a w=4 cascode into 0.9 V). The sinks that feed the vbp diode have
+their drains at vbp, 0.22 V at ss_cold and 0.74 V at ff_hot, while the
+reference diode's drain sat at 0.44 and 0.56 V under a cascode on a fixed
+line. The cascode's gate line vcr now sits one cascode Vgs above vbp. It comes
+from a replica of the cascode whose source is vbp, fed by one small array
+unit, and an eleventh sink takes that unit's current back out of vbp. At
+ff_hot the pin (0.70 V) is below vbp, so the cascode runs in triode. It is
+w=8 instead of w=2, which leaves nref 0.07 V below vbp instead of 0.10 V.
+
+With the drains equal, the copies still differed by up to 0.4% at ss_cold
+with the width of the cascode in front of them (w=4, 8 and 16 in the stage,
+all at 4 um per 10 uA), because the units have about 50 mV of room there and
+a narrow cascode sits some 10 mV lower. Behind the vbp diode's single w=40
+cascode the w=4 copy ran 0.31% high at ss_cold (scratch operating point, with
+a W=12 L=12 reference). The diode now has five cascodes of w=8, each on two
+units, the middle of the stage's widths, which lowers every copy there by
+about 0.12%.
+``bias_settling`` now also carries a two-unit copy behind w=8 and a
+four-unit copy behind w=16, whose gates follow vbp through a bench buffer,
+and prints the worst of the three copies against the pin current as
+``bias_copies_pct`` (row bias_copies).
+
+The conveyor's pedestal, five units less four NMOS copies of two units,
+multiplies the difference between its PMOS cascodes and the stage's by about
+five. Its cascodes were twice the stage's width, and at ss_cold its
+pedestal sat 79 nA above a quarter of slice 1's 2 Ib + Ra source, which is
+the pedestal that slice 1 subtracts (``conveyor_dc``, commit 30f6462).
+The drain source now has a w=8 cascode like Rb, and the output source a w=16
+and a w=4 cascode in parallel, like 2 Ib + Ra and B together. The pedestal
+then follows slice 1's units within 6.5 nA at every corner. The narrower
+output cascodes lowered the conveyor's gain at ss_cold from 1.9981 to
+1.9963, within the budget.
+
+The contributors are listed below per corner. The budget for the macro's own
+terms is a full-scale error within 0.25% and an offset within 0.15 LSB. The
+full-scale figure is the conveyor's gain error less the error of slice 1's
+2 Ib + Ra copy, and the offset is the conveyor's pedestal against slice 1's
+units referred to the input (half of it, with the sign of the code shift).
+Figures come from signoff sim on the schematic at commit 334d18f unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IREF pin voltage (``static``)
+     - 0.729 V
+     - 0.768 V
+     - 0.697 V
+   * - IREF pin current, above the nominal 10 uA (``static``)
+     - 10.107 uA, +1.07%
+     - 10.085 uA, +0.85%
+     - 10.128 uA, +1.28%
+   * - bias copy behind w=4 against the pin, commit 6a4eef6 (scratch op)
+     - -0.05%
+     - -1.47%
+     - +0.51%
+   * - bias copies behind w=4, 8 and 16 against the pin (``bias_settling``,
+       commit 30f6462)
+     - +0.04, +0.01, 0.00%
+     - +0.11, -0.13, -0.21%
+     - +0.24, +0.22, +0.21%
+   * - conveyor gain, before (commit 30f6462) and after
+     - 1.9987, 1.9986
+     - 1.9981, 1.9963
+     - 1.9981, 1.9980
+   * - conveyor pedestal against slice 1's units, before and after
+     - +6.3, -6.5 nA
+     - +78.6, -1.3 nA
+     - +11.0, +1.5 nA
+   * - full scale, macro terms
+     - -0.07%
+     - +0.03%
+     - -0.31%
+   * - offset, macro terms
+     - -0.04 LSB
+     - -0.01 LSB
+     - +0.01 LSB
+   * - slice transfer pedestal B (w=4) against 2 Ib + Ra (w=16) units
+     - +0.04%
+     - +0.32%
+     - +0.03%
+
+The ff_hot full scale is 0.06% outside the budget. The rest of the copy
+error there is the 0.07 V by which nref stays below vbp, which the pin
+voltage sets. A reference diode of W=12 L=12 raised the pin to 0.79 V at
+ff_hot and brought the copies to 0.15% there, but it also raised the pin to
+0.84 V at ss_cold, where the iref line then settled so slowly that
+``bias_settling`` read 0.27% at the end of the 80-tick count and 6.84 us to
+the 0.05% band. A larger iref precharge capacitor (58 and 66 um square) or a
+weaker start-up follower on vcr did not recover it, and W=16 L=12 still took
+5.84 us. In the first run of the wider bench copies, six more units on vbp
+itself added some 40 pF to the line and slowed it as well, hence the bench
+buffer.
+
+The slices' transfer pedestal B comes through the stage's w=4 cascode, while
+the next slice's 2 Ib + Ra comes through w=16, so the two differ by 0.32% of
+10 uA at ss_cold. That difference lies in the stage's cascode widths and not
+in the bias.
+
+The converter then reads as listed below (signoff sim, schematic, commit
+334d18f).
+
+=======  ====================  ================================  ==========
+Corner   static, worst error   codes off                         wake_us
+=======  ====================  ================================  ==========
+tt       0 LSB                 none                              8.41 us
+ss_cold  1 LSB                 60, 68, 84, 92, 100, 116 and 124  8.41 us
+                               one low
+ff_hot   0 LSB                 none                              8.41 us
+=======  ====================  ================================  ==========
+
+At ss_cold the codes that read low do not follow a gain or an offset, since
+codes 76 and 108 between them are exact, and the macro terms above add up
+to less than 0.05 LSB there. ``wake`` reads 119 for its input at 120.5
+there, within the one code that it allows, and 120 at tt and ff_hot.
+
+The rows that the change touches were run again (signoff sim, schematic):
+``conveyor_loop`` gives 65.5, 69.2 and 60.4 degrees at tt, ss_cold and
+ff_hot (worst of 0.5 and 4 pF), ``bias_settling`` 0.0025, 0.017 and
+0.0097% with the 0.05% band reached 3.79, 4.60 and 3.41 us after release,
+and ``gain`` 1.9972, 1.9953 and 1.9961. At ss_cold the doubling gain was
+1.9978 before, and a scratch run with the new bias and the old conveyor gave
+1.9966. The bias draws about 1.5 uA less while converting, because the
+replica unit replaces a w=8 l=2 unit of about 11.5 uA.
+
+``powerdown`` reads 3.17 uA at ff_hot (commit 334d18f), against 2.92 uA with
+the bias of commit 6a4eef6 in a scratch copy of the same deck. The deck's
+operating point has the converter running, and the analog part powers down
+only in the transient, so vbp reaches VDDA about 2 us later and the current
+still falls during the 2 to 4 us average (3.25 uA at 2 us, 3.14 uA at 4 us).
+The same deck with 0 V sources added in the supplies of the bias, conveyor
+and array reads 2.916 uA with either bias, of which the bias block draws
+209.8 nA with the new design and 205.3 nA with the old. The 0.25 uA therefore
+comes from the state that the deck settles in, and the new bias adds 4.5 nA
+of leakage (the lvt replica with VDDA across it and the eleventh sink). The
+deck needs a defined start in power-down before its figure can be trusted.
+
 3 Tools
 =======
 
