@@ -842,8 +842,9 @@ ff_hot (worst of 0.5 and 4 pF), ``bias_settling`` 0.0025, 0.017 and
 0.0097% with the 0.05% band reached 3.79, 4.60 and 3.41 us after release,
 and ``gain`` 1.9972, 1.9953 and 1.9961. At ss_cold the doubling gain was
 1.9978 before, and a scratch run with the new bias and the old conveyor gave
-1.9966. The bias draws about 1.5 uA less while converting, because the
-replica unit replaces a w=8 l=2 unit of about 11.5 uA.
+1.9966. ``power`` reads 919.3 uA at tt (911.7 uA VDDA, 7.6 uA VDDD), against
+920.7 uA before, because the replica unit replaces a w=8 l=2 unit of about
+11.5 uA.
 
 ``powerdown`` reads 3.17 uA at ff_hot (commit 334d18f), against 2.92 uA with
 the bias of commit 6a4eef6 in a scratch copy of the same deck. The deck's
@@ -854,8 +855,12 @@ The same deck with 0 V sources added in the supplies of the bias, conveyor
 and array reads 2.916 uA with either bias, of which the bias block draws
 209.8 nA with the new design and 205.3 nA with the old. The 0.25 uA therefore
 comes from the state that the deck settles in, and the new bias adds 4.5 nA
-of leakage (the lvt replica with VDDA across it and the eleventh sink). The
-deck needs a defined start in power-down before its figure can be trusted.
+of leakage (the lvt replica with VDDA across it and the eleventh sink). In
+the deck that reads 3.17 uA every comparator latch holds D = 1 through
+power-down, and in the one that reads 2.916 uA every latch holds D = 0
+(final node voltages of both scratch runs). Power-down does not set the
+latch, which keeps the state of the operating point, so the figure depends
+on it by about 36 nA a slice.
 
 3 Tools
 =======
