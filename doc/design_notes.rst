@@ -846,6 +846,17 @@ and ``gain`` 1.9972, 1.9953 and 1.9961. At ss_cold the doubling gain was
 920.7 uA before, because the replica unit replaces a w=8 l=2 unit of about
 11.5 uA.
 
+The nominal model run gives sndr_db of 40.18, 39.99 and 40.16 dB at tt,
+ss_cold and ff_hot (``model``, commit 8334374), against 40.20 dB at ss_cold
+for commit 6a4eef6 (scratch copy). A scratch run with the new bias and the
+old conveyor gave 39.88 dB there. The characterisation still feeds the bias
+from the bench source without reading the pin, and the model sets its sine
+at -1 dBFS of the nominal 10 uA. At ss_cold the array's base scale rose from
+0.9934 to 1.0071 of that 10 uA, because the copies no longer run 1.5% low,
+so the sine sits 1.4% lower against the converter's full scale than before.
+The characterisation needs the pin current as well, as the benches that
+judge codes now have it.
+
 ``powerdown`` reads 3.17 uA at ff_hot (commit 334d18f), against 2.92 uA with
 the bias of commit 6a4eef6 in a scratch copy of the same deck. The deck's
 operating point has the converter running, and the analog part powers down
