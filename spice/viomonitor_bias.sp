@@ -41,8 +41,8 @@ XPP10  pp5   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w={wb} l={lb} ad={0.29*w
 * Cascodes of the stage's middle geometry, w=8 for two units. The stage's
 * cascodes of w=4, 8 and 16 differ in source level by some 10 mV at ss_cold,
 * where the units have about 50 mV of room, so a copy follows its cascode's
-* width by up to 0.4%. One w=40 cascode left every stage copy 0.1 to 0.3%
-* high there.
+* width by up to 0.4%. With one w=40 cascode every copy ran about 0.12%
+* higher, and the w=4 copy 0.31% high there.
 XPPC1  vbp   vcp  pp1  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPPC2  vbp   vcp  pp2  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPPC3  vbp   vcp  pp3  vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
