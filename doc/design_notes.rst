@@ -838,9 +838,10 @@ there, within the one code that it allows, and 120 at tt and ff_hot.
 
 The rows that the change touches were run again (signoff sim, schematic):
 ``conveyor_loop`` gives 65.5, 69.2 and 60.4 degrees at tt, ss_cold and
-ff_hot (worst of 0.5 and 4 pF), ``bias_settling`` 0.0025, 0.017 and
-0.0097% with the 0.05% band reached 3.79, 4.60 and 3.41 us after release,
-and ``gain`` 1.9972, 1.9953 and 1.9961. At ss_cold the doubling gain was
+ff_hot (worst of 0.5 and 4 pF), ``bias_settling`` 0.0025, 0.018 and
+0.0097% with the 0.05% band reached 3.79, 4.62 and 3.41 us after release
+(commit dac57a3, which changes only a comment), and ``gain`` 1.9972, 1.9953
+and 1.9961. At ss_cold the doubling gain was
 1.9978 before, and a scratch run with the new bias and the old conveyor gave
 1.9966. ``power`` reads 919.3 uA at tt (911.7 uA VDDA, 7.6 uA VDDD), against
 920.7 uA before, because the replica unit replaces a w=8 l=2 unit of about
