@@ -32,6 +32,7 @@ def operating_table(mirror=0.001, gain=1.998, pedestal=10.1e-6):
         table[f"v(xs{k}.g)"] = 0.7 + 0.01 * held / 1e-6
     table["i(vmcpo)"] = np.full_like(x, 50.5e-6)
     table["i(vmcpi)"] = np.full_like(x, 20.2e-6)
+    table["i(vref)"] = np.full_like(x, 10.1e-6)
     return table
 
 

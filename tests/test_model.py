@@ -39,6 +39,7 @@ def ideal(dynamic=False):
             for _ in range(model.SLICES)
         ],
         "array": {"base_scale": 1.0, "small_scale": 1.0},
+        "reference_a": model.FULL_SCALE,
     }
     if dynamic:
         still = {"gain_error": 0.0, "offset_a": 0.0, "settling_rise": 0.0, "settling_fall": 0.0}
@@ -180,6 +181,26 @@ def test_constant_conveyor_lag_gives_no_second_harmonic():
     parameters = ideal(dynamic=True)
     parameters["conveyor_lag"] = {"photo_a": [0.0, 10e-6], "tau_s": [20e-9, 20e-9]}
     assert second_harmonic(model.sine(model.Pipeline(parameters))) < 10 ** (-55 / 20)
+
+
+@pytest.mark.parametrize("reference", [9.9e-6, 10.1e-6])
+def test_ramp_and_sine_span_the_reference_current(reference):
+    parameters = ideal(dynamic=True)
+    parameters["reference_a"] = reference
+    pipeline = model.Pipeline(parameters)
+    inputs, _ = model.ramp(pipeline)
+    assert inputs[-1] - inputs[0] == pytest.approx((1 + 2 * model.RAMP_MARGIN) * reference)
+    calls = []
+    pipeline.convert = lambda photo, slope, noise: calls.append(photo) or np.zeros(len(photo), int)
+    model.sine(pipeline)
+    assert calls[0].mean() == pytest.approx(reference / 2, rel=1e-3)
+
+
+def test_missing_reference_current_fails():
+    parameters = ideal()
+    del parameters["reference_a"]
+    with pytest.raises(model.ParameterError):
+        model.check_parameters(parameters)
 
 
 def test_spread_figures_read_slice_2_and_3_and_unit():

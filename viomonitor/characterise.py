@@ -160,9 +160,10 @@ def bias(prefix: str) -> list[str]:
     """Reference source, bias and source array; every array output through an ammeter."""
     p = prefix
     lines = [
-        f"Iref{p}  vdda {p}iref 10u",
-        f"Rref{p}  vdda {p}iref 10meg",
-        f"Cref{p}  {p}iref 0 1p",
+        f"Iref{p}  vdda {p}irefs 10u",
+        f"Rref{p}  vdda {p}irefs 10meg",
+        f"Cref{p}  {p}irefs 0 1p",
+        f"Vref{p}  {p}irefs {p}iref 0",
         f"XBIAS{p} {p}iref {p}vbp {p}vcp {p}vcn {p}vcnm 0 vdda 0 vdda 0 viomonitor_bias",
         f"XSRC{p}  " + " ".join(f"{p}{name}a" for name in ARRAY_NAMES) + f" {p}vbp vdda viomonitor_sources",
     ]
@@ -266,7 +267,7 @@ def operating_part() -> list[str]:
 
 
 def operating_vectors() -> list[str]:
-    vectors = ["i(vc)"] + [f"i(vr{k})" for k in range(1, SLICES + 1)]
+    vectors = ["i(vc)", "i(vref)"] + [f"i(vr{k})" for k in range(1, SLICES + 1)]
     vectors += [f"v(xs{k}.g)" for k in sorted({sender for sender, _ in PAIRS.values()} | set(NOISE_AT))]
     return vectors + [f"i(vm{name})" for name in ARRAY_NAMES]
 
@@ -309,6 +310,7 @@ def operating_parameters(table: dict[str, np.ndarray]) -> dict:
         },
         "slices": slices,
         "array": array_classes(table),
+        "reference_a": float(np.mean(table["i(vref)"])),
     }
 
 

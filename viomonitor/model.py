@@ -92,6 +92,9 @@ def check_parameters(parameters) -> dict:
             if not _number(entry.get(name), f"slice {k} {name}") > 0:
                 raise ParameterError(f"slice {k} {name} must be positive")
 
+    if not _number(parameters.get("reference_a"), "reference_a") > 0:
+        raise ParameterError("reference_a must be positive")
+
     array = _section(parameters, "array")
     for name in ("base_scale", "small_scale"):
         if not _number(array.get(name), f"array.{name}") > 0:
@@ -190,6 +193,8 @@ class Pipeline:
         self.dynamic = parameters["dynamic"]
         conveyor = parameters["conveyor"]
         self.conveyor = _curve(conveyor["photo_a"], conveyor["output_a"])
+        # the converter measures against the current that enters IREF
+        self.full_scale = parameters["reference_a"]
         self.slices = []
         for k, entry in enumerate(parameters["slices"], start=1):
             self.slices.append(
@@ -280,16 +285,17 @@ class Pipeline:
 # ---------------------------------------------------------------------------
 def ramp(pipeline: Pipeline) -> tuple[np.ndarray, np.ndarray]:
     """A fine ramp beyond both ends of the range, without noise or slope."""
-    inputs = np.linspace(-RAMP_MARGIN * FULL_SCALE, (1 + RAMP_MARGIN) * FULL_SCALE, RAMP_POINTS)
+    scale = pipeline.full_scale
+    inputs = np.linspace(-RAMP_MARGIN * scale, (1 + RAMP_MARGIN) * scale, RAMP_POINTS)
     return inputs, pipeline.convert(inputs)
 
 
 def sine(pipeline: Pipeline) -> np.ndarray:
     """The coherent sine near Nyquist at -1 dBFS, with the sampling noise."""
-    amplitude = FULL_SCALE / 2 * 10 ** (SINE_DBFS / 20)
+    amplitude = pipeline.full_scale / 2 * 10 ** (SINE_DBFS / 20)
     omega = 2 * np.pi * SINE_CYCLES / SINE_POINTS * SAMPLE_RATE
     times = np.arange(SINE_POINTS) / SAMPLE_RATE
-    photo = FULL_SCALE / 2 + amplitude * np.sin(omega * times)
+    photo = pipeline.full_scale / 2 + amplitude * np.sin(omega * times)
     slope = amplitude * omega * np.cos(omega * times)
     return pipeline.convert(photo, slope, np.random.default_rng(NOISE_SEED))
 
