@@ -10,6 +10,8 @@
 .param vdd=1.8 vddd=1.8 cpd=2p
 
 * Gear damps the ringing that trapezoidal integration leaves on a source current.
+* KLU is left out, because with it the operating point in power-down fails to
+* converge and the transient then crawls from a wrong state.
 .options method=gear
 
 * ----------------------------------------------------------------------------
@@ -17,10 +19,12 @@
 * ----------------------------------------------------------------------------
 * The macro's VDDA pin is fed through the ammeter Vima, and the reference
 * source hangs on the bench side of it, so the figure holds the macro alone.
+* The clock takes 0.5 ns edges, the slowest that a phase driver puts out
+* (0.4 to 0.5 ns from 10 to 90%), because sharper ones only add steps.
 Vdda   vdda  0     {vdd}
 Vima   vdda  vddam 0
 Vddd   vddd  0     {vddd}
-Vclk   clks  0     pulse(0 {vddd} 31.25n 0.2n 0.2n 31.05n 62.5n)
+Vclk   clks  0     pulse(0 {vddd} 31.1n 0.5n 0.5n 30.75n 62.5n)
 Rclk   clks  clk   50
 Vpd    pds   0     {vddd}
 Rpwd   pds   pd    50
@@ -53,7 +57,7 @@ XSEQ   clk pd d1 d2 d3 d4 d5 d6 d7 pd_analog boost reset_odd compare_odd transfe
 .control
 set num_threads=1
 save i(vima) v(pd_analog) v(iin) v(iref)
-tran 5n 4u
+tran 5n 4u 0 10n
 meas tran ima avg i(vima) from=2u to=4u
 meas tran vpda find v(pd_analog) at=4u
 meas tran viin find v(iin) at=4u
