@@ -85,16 +85,26 @@ def measure(path, **options):
 def test_exact_codes_give_zero(tmp_path):
     result = measure(write_record(tmp_path / "r.txt"))
     assert result.step_error_max == 0
-    assert [step.after.ideal for step in result.steps] == [0, 127, 127, 64]
-    assert [step.after.code for step in result.steps] == [0, 127, 127, 64]
-    assert result.steps[3].before.current == pytest.approx(20e-6)
-    assert result.steps[3].after.sample_time == pytest.approx(5 * PERIOD, abs=1e-9)
+    assert [step.after.ideal for step in result.steps] == [0, 127, 64]
+    assert [step.after.code for step in result.steps] == [0, 127, 64]
+    assert result.steps[2].before.current == pytest.approx(20e-6)
+    assert result.steps[2].after.sample_time == pytest.approx(5 * PERIOD, abs=1e-9)
+    assert [conversion.code for conversion in result.overrange] == [127]
+
+
+def test_overrange_code_listed_not_judged(tmp_path):
+    codes = list(CODES)
+    codes[3] = 58
+    result = measure(write_record(tmp_path / "r.txt", codes=codes))
+    assert result.step_error_max == 0
+    assert result.overrange[0].code == 58
+    assert result.overrange[0].current == pytest.approx(20e-6)
 
 
 def test_ideal_follows_the_reference_current(tmp_path):
     codes = [126, 0, 126, 127, 63]
     result = measure(write_record(tmp_path / "r.txt", codes=codes, reference=10.2e-6))
-    assert [step.after.ideal for step in result.steps] == [0, 125, 127, 63]
+    assert [step.after.ideal for step in result.steps] == [0, 125, 63]
     assert result.step_error_max == 1
 
 
@@ -105,9 +115,9 @@ def test_worst_step_picked_in_either_order(tmp_path, first, second):
     codes[4] -= second
     result = measure(write_record(tmp_path / "r.txt", codes=codes))
     assert result.step_error_max == 3
-    worst = result.steps[0] if first == 3 else result.steps[3]
+    worst = result.steps[0] if first == 3 else result.steps[2]
     assert result.worst is worst
-    assert sorted(step.error for step in result.steps) == [0, 0, 2, 3]
+    assert sorted(step.error for step in result.steps) == [0, 2, 3]
 
 
 def test_code_below_ideal_counts(tmp_path):
@@ -129,7 +139,7 @@ def test_held_level_judged_at_its_first_code(tmp_path):
     codes = [127, 0, 5, 127, 127, 127, 64]
     result = measure(write_record(tmp_path / "r.txt", inputs=inputs, codes=codes))
     assert result.step_error_max == 0
-    assert len(result.steps) == 4
+    assert len(result.steps) == 3
 
 
 # ---------------------------------------------------------------------------
@@ -150,7 +160,7 @@ def test_truncated_record_fails(tmp_path):
 
 def test_missing_step_fails(tmp_path):
     path = write_record(tmp_path / "r.txt", inputs=INPUTS[:4], codes=CODES[:4])
-    with pytest.raises(RecordError, match="3 input steps, 4 expected"):
+    with pytest.raises(RecordError, match="2 input steps within full scale, 3 expected"):
         measure(path)
 
 

@@ -25,7 +25,7 @@ from viomonitor.codes import (
 
 REFERENCE_COLUMN = "i(viref)"
 STEP_COLUMNS     = (*RECORD_COLUMNS, REFERENCE_COLUMN)
-STEPS            = 4
+STEPS            = 3
 
 
 @dataclass
@@ -41,6 +41,7 @@ class Step:
 @dataclass
 class StepResult:
     steps: list[Step]
+    overrange: list[Conversion]
     step_error_max: int
     worst: Step
 
@@ -60,8 +61,10 @@ def measure_step(
     The ideal code of each conversion is taken against the current that
     enters IREF at its sampling instant, full scale being 2**BITS LSB of it.
     A step is a change of more than RUN_TOLERANCE LSB from the conversion
-    before, and the first conversion of the record follows no step. The
-    record must hold exactly the stated number of steps.
+    before, and the first conversion of the record follows no step. A step
+    to an input above full scale only prepares the next one, so its code is
+    listed apart and not judged. The record must hold exactly the stated
+    number of judged steps.
     """
     if steps < 1:
         raise ValueError("at least one step is needed")
@@ -84,16 +87,19 @@ def measure_step(
     ]
 
     # steps
-    found = [
-        Step(before, after)
-        for before, after, lsb in zip(conversions, conversions[1:], lsbs[1:])
-        if abs(after.current - before.current) > RUN_TOLERANCE * lsb
-    ]
+    found, overrange = [], []
+    for before, after, lsb in zip(conversions, conversions[1:], lsbs[1:]):
+        if abs(after.current - before.current) <= RUN_TOLERANCE * lsb:
+            continue
+        if after.current > 2**BITS * lsb:
+            overrange.append(after)
+        else:
+            found.append(Step(before, after))
     if len(found) != steps:
-        raise RecordError(f"record holds {len(found)} input steps, {steps} expected")
+        raise RecordError(f"record holds {len(found)} input steps within full scale, {steps} expected")
 
     worst = max(found, key=lambda step: step.error)
-    return StepResult(found, worst.error, worst)
+    return StepResult(found, overrange, worst.error, worst)
 
 
 # ---------------------------------------------------------------------------
@@ -117,13 +123,21 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     # report
+    # Codes of overrange inputs are listed in time order with the judged ones.
+    rows = [
+        (step.after.valid_time, f"{step.before.current * 1e9:>9.2f}  {step.after.current * 1e9:>9.2f}  "
+         f"{step.after.ideal:>5}  {step.after.code:>4}  {step.after.error:>5}")
+        for step in result.steps
+    ]
+    rows += [
+        (conversion.valid_time, f"{'':>9}  {conversion.current * 1e9:>9.2f}  {'over':>5}  {conversion.code:>4}  {'-':>5}")
+        for conversion in result.overrange
+    ]
     print(f"{'time_us':>9}  {'from_na':>9}  {'to_na':>9}  {'ideal':>5}  {'code':>4}  {'error':>5}")
-    for step in result.steps:
-        after = step.after
-        print(
-            f"{after.valid_time * 1e6:>9.4f}  {step.before.current * 1e9:>9.2f}  {after.current * 1e9:>9.2f}  "
-            f"{after.ideal:>5}  {after.code:>4}  {after.error:>5}"
-        )
+    for when, text in sorted(rows):
+        print(f"{when * 1e6:>9.4f}  {text}")
+    if result.overrange:
+        print(f"overrange_code_min = {min(conversion.code for conversion in result.overrange)}")
     print(f"step_error_max = {result.step_error_max}")
     return 0
 
