@@ -31,12 +31,24 @@ def test_replay_keeps_edges_and_drops_flat_stretches():
         assert np.interp([(k + 1) * 0.1e-6 - 2e-9, (k + 1) * 0.1e-6 + 2e-9], when, volts).tolist() == [0.0, 1.8]
 
 
-def test_replay_follows_a_slow_edge_point_by_point():
+def test_replay_follows_an_edge_inside_the_band():
     time = np.linspace(0, 100e-9, 101)
     ramp = np.clip((time - 40e-9) / 20e-9, 0, 1) * 1.8
     record = {"time": time, **{name: ramp for name in DECISIONS}}
     when, volts = pwl_points(replay(record), "d3")
-    assert np.allclose(np.interp(time, when, volts), ramp, atol=1e-4)
+    inside = (ramp >= 0.18) & (ramp <= 1.62)
+    assert np.allclose(np.interp(time, when, volts)[inside], ramp[inside], atol=1e-4)
+    assert volts.min() == 0.0 and volts.max() == pytest.approx(1.8)
+
+
+def test_replay_drops_coupling_glitches():
+    time = np.linspace(0, 1e-6, 1001)
+    low = np.where((time > 0.3e-6) & (time < 0.31e-6), 0.05, 0.0)
+    record = {"time": time, **{name: low for name in DECISIONS}}
+    record["d1"] = np.full(time.size, 1.8) - low
+    text = replay(record)
+    assert pwl_points(text, "d2")[0].size == 2
+    assert pwl_points(text, "d1")[1].tolist() == [1.8, 1.8]
 
 
 # ---------------------------------------------------------------------------

@@ -19,6 +19,7 @@ COSIM        = "benches/sequencer_cosim.inc"
 SEQUENCER    = "build/sequencer.vvp"
 DECISIONS    = [f"d{k}" for k in range(1, 8)]
 FLAT_VOLTS   = 1e-3
+EDGE_BAND    = 0.1
 FIGURE       = re.compile(r"^(ivdda_ua|ivddd_ua) = (\S+)$", re.M)
 
 
@@ -65,11 +66,18 @@ def place_sequencer(found: dict[str, str]) -> None:
 
 
 def replay(record: dict[str, np.ndarray]) -> str:
-    """PWL sources that repeat the recorded decisions, flat stretches collapsed."""
+    """PWL sources that repeat the recorded decisions edge by edge.
+
+    Coupling glitches within 10% of a rail are set to the rail, because they
+    switch no gate and every PWL corner is a time step of the logic run.
+    The rail is the highest level that any decision reaches.
+    """
     time = record["time"]
+    rail = max(float(record[name].max()) for name in DECISIONS)
     lines = []
     for name in DECISIONS:
         volts = record[name]
+        volts = np.where(volts < EDGE_BAND * rail, 0.0, np.where(volts > (1 - EDGE_BAND) * rail, rail, volts))
         moving = np.abs(np.diff(volts)) > FLAT_VOLTS
         keep = np.zeros(volts.size, dtype=bool)
         keep[[0, -1]] = True
