@@ -124,6 +124,144 @@ simulates 25.6 us. The bench's time-out is 45 minutes. The old deck took about 4
 corner in a loaded CI run at commit fcf712b, which scales to about
 18 minutes for the new deck by its time points.
 
+1.7 Run times of the whole-converter decks
+------------------------------------------
+
+The whole-converter decks spend most of their time on time points that the
+sources force and not on the circuit. In the static record at tt (commit
+6a4eef6) the first microsecond, in which PD is still high and only the clock
+moves, holds 892 time points, and every later microsecond about 1,300. Within
+a tick the points gather in the first 7 ns after the rising clock edge,
+about 40 a tick, where the clock source's 0.2 ns ramp and the sequencer's
+phase changes fall. Between the edges the step stays at 2 ns, the largest
+that ``tran 2n`` allows when no maximum step is given, which puts a floor of
+31 points a tick.
+
+Each remedy was tried alone on the first 8 us of the static deck at tt,
+run outside signoff with its start-up file (scratch, commit 6a4eef6,
+minutes apart on the same machine). The results are listed below.
+
+==================================  ===========  ========
+Variant                             Time points  CPU time
+==================================  ===========  ========
+as committed                        9,854        118 s
+bridge outputs with 1 ns edges      9,893        118 s
+maximum step of 10 ns               7,561        93 s
+clock with 2 ns edges               9,040        105 s
+KLU in place of the sparse solver   9,854        84 s
+KLU, 10 ns step, 2 ns clock edges   6,778        63 s
+==================================  ===========  ========
+
+KLU takes exactly the time steps of the default solver, so it changes no
+result, and the limit on the step only removes points where nothing moves.
+The edges of the sequencer's output bridges do not matter. Every deck now
+holds its step to 10 ns, the edge of the static deck's photodiode source.
+In the decks whose sources are not shared (powerdown, power and step) the
+clock and PD take 0.5 ns edges, about the slowest that a phase driver puts
+out (0.39 to 0.51 ns from 10 to 90% on the slow outputs), so no source edge
+is sharper than the circuit's own. The static and wake decks keep their
+clock and sources and take only KLU and the 10 ns step.
+
+The runs before and after are listed below (``signoff sim --corner tt -j 1``,
+schematic, before at commit 6a4eef6, after at the commits named). Wall times
+are for one ngspice run on the shared 8-core machine, whose load average was
+between 4 and 11 during the runs. Where the CPU time was recorded it was
+within 2% of the wall time, so each run had a core to itself. Powerdown's
+time points were counted in scratch copies of the same decks.
+
+=========  =========  ===========  ===========  ===========  ===========  =======
+Deck       Simulated  Points       Wall time    Points       Wall time    Commit
+           (after)    before       before       after        after
+=========  =========  ===========  ===========  ===========  ===========  =======
+static     25.6 us    33,047       6 min 58 s   25,752       3 min 50 s   fcce7d2
+wake       11.8 us    14,890       3 min 1 s    11,547       1 min 56 s   46c1838
+powerdown  4 us       2,290        23 s         1,913        24 s         820b6b6
+power      17.6 us    not counted  16 min 14 s  not counted  4 min 12 s   f7d43a3
+step       13 us      new                       12,882       2 min 4 s    6eb27e4
+=========  =========  ===========  ===========  ===========  ===========  =======
+
+The figures did not move. Static printed the same code table before and
+after, with every time, input and code alike (code_error_max 1, codes 36 to
+124 one low). Wake read 119 for ideal 120 in all three codes before and
+after, with wake_us = 8.4068 in both. Powerdown read 0.0896 uA before and
+0.0897 uA after, the difference coming from the clock's edges.
+
+The power bench now makes two runs in one command. The first simulates the
+whole converter with the sequencer in d_cosim and gives VDDA over the two
+conversions sampled at 5.59375 and 6.59375 us, whose codes must read 126 or
+127. It also writes the seven decisions. The second simulates the kit-cell
+sequencer alone on VDDD, each phase output loaded by one phase driver on the
+bench's VDDA as in the converter, with the recorded decisions replayed as
+PWL sources. It averages VDDD over the same window and checks that track_in
+is high for 6 ticks in 16. The two are added into supply_ua, and both are
+printed.
+
+At tt (commit f7d43a3) the analog run took 1 min 56 s and the logic run
+2 min 15 s, 4 min 12 s in all on the loaded machine, against 16 min 14 s for
+the single run before and the 4-minute allowance on an idle core. supply_ua
+reads 922.57 uA (914.17 VDDA, 8.40 VDDD) against 920.66 uA (913.07 and 7.59)
+before. VDDA moves by 1.1 uA, because the phase drivers now take their inputs
+from the bridges and the window holds two conversions in place of four. VDDD
+reads 0.81 uA more than the kit cells drew inside the whole converter, and
+the cause was not isolated. The sum moves by 0.2%, well inside the 77 uA
+left to the limit.
+
+Three failures were met on the way.
+
+* KLU stopped the powerdown and power decks. Their operating point, taken in
+  power-down, failed dynamic and true gmin stepping and reached a state with
+  0.82 mA in Vima through source stepping, and the transient then crawled
+  (13 minutes for 4 us before it was stopped). The 0 V ammeter Vima in series
+  with the macro's VDDA pin causes it. With the macro on Vdda directly the
+  same operating point converged at once. The power deck now feeds the macro
+  from Vdda alone and the reference source from its own supply, so Vdda's
+  current is the figure. The powerdown deck keeps its ammeter and the default
+  solver.
+* The first logic run replayed every recorded sample of the decisions that
+  moved by more than 1 mV. At full scale the seven decisions make only 7
+  edges in 10 us, but coupling glitches of a few tens of millivolts left
+  about 1,700 PWL corners, each a forced time step. Levels within 10% of a
+  rail are now set to the rail, which cut the logic run from 9,553 to 7,186
+  points and changed VDDD from 8.368 to 8.401 uA (scratch, tt).
+* 0.5 ns clock edges on the kit cells raised VDDD from 8.37 to 8.82 uA at tt
+  and saved no time, because the cells' own edges set the steps there. The
+  logic run keeps 0.2 ns clock edges.
+
+The step bench runs the whole converter with the conveyor from a power-down
+release. Its input is held at full scale (10 uA) through sample 0 and then
+steps half a period before each later sample to zero, full scale, twice full
+scale (20 uA) and the centre of code 64 (5.093 uA). The first code after
+each step within full scale is judged against the ideal code taken from the
+current that enters the IREF pin, read by the 0 V source Viref (10.107 uA at
+tt). The results are listed below (``signoff sim step``, schematic).
+
+=======  ========  =============  ===========  ========  =========  ===========
+Corner   Zero      Full scale     Mid-scale    Worst     20 uA      Wall time
+=======  ========  =============  ===========  ========  =========  ===========
+tt       0 for 0   126 for 126    64 for 64    0 LSB     58         2 min 4 s
+ss_cold  0 for 0   126 for 126    65 for 64    1 LSB     122        2 min 35 s
+ff_hot   0 for 0   125 for 126    63 for 64    1 LSB     122        2 min 17 s
+=======  ========  =============  ===========  ========  =========  ===========
+
+All three runs are of the deck at commit 6eb27e4. The step row is met at
+every corner, and each run took 2 to 2.6 minutes on the loaded machine,
+within the 1.2 to 3 minutes that the run-time budget allows a step run.
+
+Twice full scale does not read 127. At tt the 20 uA input reads 58, and at
+ss_cold and ff_hot it reads 122. A scratch copy of the tt run that saved
+slice 1's nodes shows the cause. S/H 1 then holds about 50 uA (its gate at
+1.02 V against 0.90 V at full scale), and its four output units sink more
+than the residue node's sources give, so the node sits at 0.23 V through the
+reset tick, where the clamp cannot hold it, and through the compare tick.
+The comparator auto-zeros on the railed node, sees no change at compare, and
+latches D1 = 0. The transfer then leaves S/H 2 with no current (its gate at
+0.15 V), and the lower slices read what remains. The codes judged after the
+overrange conversion are right at every corner, so the pipeline recovers in
+one conversion. An input above full scale is outside the specification's
+range, and a fix (an overrange flag from the clamp, or a limit on the
+conveyor's output) is a circuit change that is not made here. The case is
+listed in signoff/pending.
+
 2 Blocks
 ========
 
