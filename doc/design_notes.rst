@@ -255,7 +255,8 @@ than the residue node's sources give, so the node sits at 0.23 V through the
 reset tick, where the clamp cannot hold it, and through the compare tick.
 The comparator auto-zeros on the railed node, sees no change at compare, and
 latches D1 = 0. The transfer then leaves S/H 2 with no current (its gate at
-0.15 V), and the lower slices read what remains. The codes judged after the
+0.15 V), and the lower slices read what remains. The ss_cold and ff_hot runs
+were not examined. The codes judged after the
 overrange conversion are right at every corner, so the pipeline recovers in
 one conversion. An input above full scale is outside the specification's
 range, and a fix (an overrange flag from the clamp, or a limit on the
