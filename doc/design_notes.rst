@@ -186,6 +186,14 @@ after, with every time, input and code alike (code_error_max 1, codes 36 to
 after, with wake_us = 8.4068 in both. Powerdown read 0.0896 uA before and
 0.0897 uA after, the difference coming from the clock's edges.
 
+With KLU the operating point of static and wake also converged at ss_cold
+and ff_hot, and their codes are those already listed in signoff/pending
+(``signoff sim``, schematic, commits fcce7d2 and 46c1838). Static read 1 LSB
+at ss_cold (codes 44 to 124 one high) in 4 min 2 s and 2 LSB at ff_hot
+(codes 36 to 76 one low, 84 to 124 two low) in 3 min 47 s. Wake read 121 for
+120 with wake_us = 8.4068 at ss_cold in 1 min 57 s, and 118 for 120 at
+ff_hot in 1 min 59 s, where the measurement gives no wake time.
+
 The power bench now makes two runs in one command. The first simulates the
 whole converter with the sequencer in d_cosim and gives VDDA over the two
 conversions sampled at 5.59375 and 6.59375 us, whose codes must read 126 or
