@@ -1255,6 +1255,16 @@ drain changeover and bootstrap pull-ups still hold l=0.15 PMOS devices. The
 array returns current to VDDA, because its drains are held above it in
 power-down by nodes that leak from the slices.
 
+The logic PMOS of the stage (cascode gate drivers, catch gates, clamp and
+steering gates) and of the comparator's latch and dummy drive are now l=0.18
+as well. The comparator latch keeps through power-down the state that the
+operating point gave it, and with l=0.15 the two states differed by some
+36 nA a slice at ff_hot (section 2.12). With every change merged,
+``signoff sim powerdown comparator stage_swing gain`` at commit b3b26e4 with
+the longer PMOS gave 0.31 uA at ff_hot, 0.40 at ss_cold and 0.08 at tt, no
+wrong decision at any corner or at 1.62 V, a swing of 52.5 to 131.9 mV, a
+kick of at most 20.6 uV and a doubling gain of 1.9976 to 1.9996 (schematic).
+
 3 Tools
 =======
 

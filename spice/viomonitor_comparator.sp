@@ -30,7 +30,7 @@ XA2    a2    az   b2   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as
 XA2D   a2    azb  a2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * dummy drive
-XZP    azb   az   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XZP    azb   az   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XZN    azb   az   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * buffer
@@ -41,15 +41,17 @@ XP3C   b3    vcp  p3   vdda sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 as
 XN3    b3    b2   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch
+* Its PMOS are l=0.18, so at ff_hot the state it keeps through power-down
+* moves the supply by a few nA rather than some 36 nA a slice.
 * Transparent during compare, regenerative once cmp falls. A falling residue
 * node (node current below zero) leaves b3 high, which is D = 1.
 XT1N   b3    cmp  l1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1P   b3    cmpb l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL1P   db    l1   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XT1P   b3    cmpb l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL1P   db    l1   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL1N   db    l1   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2P   d     db   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2P   d     db   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL2N   d     db   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT2N   d     cmpb l1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2P   d     cmp  l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2P   d     cmp  l1   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends viomonitor_comparator

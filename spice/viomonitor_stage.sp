@@ -32,14 +32,15 @@ XPRD   dump  grd  pr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.5 ad=2.32 as=2.3
 
 * cascode gate drivers
 * Inverters whose low rail is vcp, so an active cascode sits at its bias and an
-* idle one at VDDA
-XGIRP  gir   xfr  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* idle one at VDDA. The logic PMOS of this block are l=0.18, because at ff_hot
+* an off l=0.15 device leaks 20 times more and this logic sits in every slice.
+XGIRP  gir   xfr  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGIRN  gir   xfr  vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGIDP  gid   xfrb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGIDP  gid   xfrb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGIDN  gid   xfrb vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGRRP  grr   ron  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGRRP  grr   ron  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGRRN  grr   ron  vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGRDP  grd   roff vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGRDP  grd   roff vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGRDN  grd   roff vcp  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * clamp to the dump diode
@@ -79,25 +80,25 @@ XRP    gps   gps  dr   vdda sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.
 XRPS   gps   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * catch gates, off during transfer
-XGXP   gx    xfr  gs   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGXP   gx    xfr  gs   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGXN   gx    xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGPN   gpx   xfrb gps  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGPP   gpx   xfrb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGPP   gpx   xfrb vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * clamp = NOR(cmps, xfr), clampb its complement
-XCP1   cl1   cmps vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCP2   clamp xfr  cl1  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCP1   cl1   cmps vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCP2   clamp xfr  cl1  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCN1   clamp cmps vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCN2   clamp xfr  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCP3   clampb clamp vdda vdda sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCP3   clampb clamp vdda vdda sky130_fd_pr__pfet_01v8   w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCN3   clampb clamp vss  vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ron = NOR(db, xfrb), roff its complement
-XRP1   rl1   db   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRP2   ron   xfrb rl1  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRP1   rl1   db   vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRP2   ron   xfrb rl1  vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRN1   ron   db   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRN2   ron   xfrb vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRP3   roff  ron  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRP3   roff  ron  vdda vdda sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRN3   roff  ron  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends viomonitor_stage
