@@ -16,8 +16,9 @@ R15 and R16 were afterwards simulated on the first-cut sizes at ss, -40 C and
 1.62 V, and both failed as predicted. R13 to R18 come from a second reading of
 the same plan. R19 to R24 come from a reading of the plan for the remaining
 work, after the first cut had been run with the kit's mismatch on, and the
-reader checked three of them with short operating-point runs. R25 was found
-by running a bench at more corners than its row named. No requirement was
+reader checked three of them with short operating-point runs. R25 and R26
+were found by running benches at more corners than their rows named, and R27
+to R35 by reading the landed converter's figures and logs. No requirement was
 eased for any fix.
 
 2 Findings
@@ -233,6 +234,86 @@ whether that run exists in the project today.
        larger coupling capacitor (design notes, section 2.8).
      - comparator_resolution at every corner and at ff_hot with 1.62 V
      - built, met at every corner and at 1.62 V
+
+   * - R26
+     - Rows limited to tt and ss_cold hid misses at ff_hot, the slowest corner
+       for settling: sh_tracking ended 0.1207% there against 0.1%.
+     - medium
+     - Every project row is judged at every corner, and the S/H benches start
+       from a written-down state (design notes, section 2.13).
+     - every project row at every corner
+     - built, no project row keeps a corners key; sh_tracking listed at
+       ff_hot
+   * - R27
+     - The model held the conveyor's lag at its mean. Taken as measured (17.3
+       to 22.8 ns over 0 to 10 uA at tt) it gave 39.76 to 39.86 dB against
+       40, and S/H 1 sampled 42 nA rms of the conveyor's noise.
+     - high
+     - The model takes tau_c(I) from six small-signal runs, and a 1.35 pF
+       MIM capacitor on the conveyor's output narrows S/H 1's noise band and
+       flattens the summed lag (design notes, section 2.14).
+     - sndr_nyquist and the project row sndr_margin (41 dB), every corner
+     - built, 41.47 to 41.63 dB in scratch runs; the input_path bench is not
+       built
+   * - R28
+     - The full scale was off by -0.6%, +0.5% and -1.2% at tt, ss_cold and
+       ff_hot.
+     - high
+     - Codes judged against the current that enters IREF, the reference
+       diode's drain held at vbp, the conveyor's cascodes copied from the
+       stage's (design notes, section 2.12).
+     - static, wake and the project row bias_copies at every corner
+     - built, static and wake met at every corner
+   * - R29
+     - powerdown_current read 2.91 uA at ff_hot against 3, mostly off l=0.15
+       PMOS in the phase drivers.
+     - medium
+     - Logic PMOS of the phase drivers, stage and latch at l=0.18, which
+       leaks 20 times less at ff_hot (design notes, section 2.15).
+     - powerdown_current and the project row powerdown_budget (1.5 uA)
+     - built, 0.31 uA at ff_hot
+   * - R30
+     - sh_tracking reached its operating point only through ngspice's
+       transient fallback.
+     - medium
+     - The bench writes down its held gates and bootstrap capacitors with .ic.
+     - sh_tracking at every corner
+     - built
+   * - R31
+     - The 40 mismatch samples carry static terms only and run at tt.
+     - medium
+     - make mismatch-corners runs them at ss_cold and ff_hot with each
+       sample's own transients.
+     - make mismatch-corners, outside CI
+     - target built, not yet run
+   * - R32
+     - The bench's 10 MOhm IREF source adds 0.7 to 1.2% to the reference.
+     - high
+     - Every bench that judges codes, and the characterisation, read the pin
+       current with a 0 V source and take the full scale from it.
+     - static, wake, step, model
+     - built
+   * - R33
+     - The noise and lag budgets of R27 cannot both be met through S/H 1's
+       bandwidth alone.
+     - medium
+     - The filter's lag falls with the held current while the conveyor's
+       rises, and its size is chosen for the flattest sum.
+     - sndr_margin
+     - built, S/H 1's sampled noise 26.5 nA against about 23 nA
+   * - R34
+     - A total residual cannot resolve the input path's lag in a short record.
+     - medium
+     - Two 16-sample records and their harmonics' difference.
+     - input_path at every corner
+     - not yet built
+   * - R35
+     - The run allowances broke the 120-minute stop on a 2-core machine.
+     - medium
+     - Decks cut in time points, the power bench split into an analog and a
+       logic run, and .ci/run prints the sum of all runs in core-minutes.
+     - .ci/run's bench times
+     - built
 
 
 3 Cases that held
