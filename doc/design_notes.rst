@@ -1265,6 +1265,41 @@ the longer PMOS gave 0.31 uA at ff_hot, 0.40 at ss_cold and 0.08 at tt, no
 wrong decision at any corner or at 1.62 V, a swing of 52.5 to 131.9 mV, a
 kick of at most 20.6 uV and a doubling gain of 1.9976 to 1.9996 (schematic).
 
+2.16 S/H stress and the bootstrap level, attempt not kept
+--------------------------------------------------------
+
+A rework of the S/H for sh_stress and for sh_tracking at ff_hot was simulated
+and not merged. It put the gate switch, the dummy, the drain switch and the
+bootstrap's XBS, XPGH and XPDC in isolated p-wells tied to their sources,
+shrank the bootstrap capacitors from 7 x 7 um to 2.4 to 3.4 um, which lowers
+the boost from about 0.9 VDDA to 1.31 to 1.37 V at tt and ff_hot and 1.14 to
+1.23 V at ss_cold, made the bootstrap's PMOS and the S/H's XSH and XIP
+l=0.18, and narrowed the matched unit from w=8 to w=6 at l=14, because with
+the leakage gone the matched S/H's 53 ns fall at ff_hot read 0.137%.
+
+With every other change of this section merged (a scratch merge of commit
+008782d with that rework, ``signoff sim gain sh_tracking static model`` at
+every corner, schematic), sh_tracking read at most 0.082% and static 0 LSB
+at every corner, but sh_stress still read 2.38 to 2.62 V, doubling_gain fell
+to 1.9936 at ss_cold against 1.994, and the matched mirrors' ratio sigma rose
+to 0.161% at tt against 0.14%. The narrower unit runs at a higher overdrive,
+but its sigma did not hold as the square-law estimate says. The rework was
+therefore not kept. Its figures show what the next attempt needs:
+
+* The worst stress pair is the dummy's gate against the held gate before the
+  first track after power-down. The dummy is on through power-down, so its
+  capacitor refills to VDDA, and the S/H cannot tell power-down from a hold
+  with its own ports. A power-down input to the S/H, or tracking during
+  power-down, is needed.
+* Without that pair the reworked bootstrap still reached 2.02 V at tt and
+  2.18 V at ff_hot, where the internal nodes step 0.1 to 0.2 V past the
+  rails as the small capacitors switch, and at ff_hot the phase driver's
+  output into the S/H overshoots VDDA to 2.06 V by itself.
+* The bootstrap's l=0.15 PMOS leak its capacitors while on, so the opening
+  depends on how long the switch tracked. l=0.18 there took the small S/H's
+  fall at ff_hot from 0.101% to 0.044%, and the matched S/H then needs more
+  speed at ff_hot from something other than a narrower unit.
+
 3 Tools
 =======
 

@@ -185,6 +185,8 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 | `make sequencer-cells` | synthesises the sequencer with Yosys and writes its netlist of kit cells to build/sequencer_cells.sp |
 | `make convert`        | simulates the static bench at tt and prints level, time, input, ideal code, code and error |
 | `make test`           | pytest, sequencer-test and `signoff run` on each configuration in signoff/                 |
+| `make crossings`      | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (section 7.1) |
+| `make mismatch-corners` | runs the model bench's 40 samples at ss_cold and ff_hot with each sample's own transients, outside CI |
 | `make clean`          | removes build/                                                                             |
 
 `make test` runs every step even after a failed one, saves each signoff run's output in build/signoff-NAME.log and prints signoff/pending, if it exists, after the runs. Its last line counts its own steps as `N passed, N failed`. A whole signoff run simulates the whole converter at every corner and takes many minutes. One bench at one corner is run by `signoff sim signoff/viomonitor.toml BENCH --corner tt`.
@@ -203,7 +205,9 @@ The locked rows name the first benches below, and the project's own rows add the
 | gain          | deck            | slice 1 with its real phases from the idle state, loaded by slice 2's S/H                       | in the configuration |
 | wake          | deck and Python | whole converter, PD falls at 1 us, input at code 120.5, every code flagged by VALID judged      | in the configuration |
 | powerdown     | deck            | whole converter with PD high, 10 uA lit and IREF on, VDDA current averaged over 2 us            | in the configuration |
-| power         | deck            | whole converter at full scale, sequencer as its Yosys netlist of sky130_fd_sc_hd cells on VDDD  | in the configuration |
+| power         | command         | whole converter at full scale with the sequencer in d_cosim for VDDA, then the sequencer's Yosys netlist of sky130_fd_sc_hd cells alone on VDDD, loaded by phase drivers and fed the recorded decisions | in the configuration |
+| step          | deck and Python | whole converter, input stepped from full scale to zero and back and from 20 uA to mid-scale, the first code after each step judged against the IREF pin current | project row |
+| input_path    | deck            | bias, array, conveyor, S/H 1 and slice 1's stage on two 16-sample coherent records             | not yet written      |
 | conveyor_loop | deck            | conveyor with the photodiode model, loop broken at the regulating amplifier                     | in the configuration |
 | conveyor_dc   | deck            | conveyor gain, pedestal against a PMOS unit, supply current and power-down current, 10 uA lit   | signoff sim, no row  |
 | sh_tracking   | deck            | small and matched S/H with their stages, six ticks of tracking against a long track, both ways  | project row          |
@@ -221,6 +225,38 @@ The photodiode bench model is a current source in parallel with cpd (2 pF by def
 The sequencer testbench runs four sequencers side by side, with SETTLE_TICKS of 48, 20, 100 and 80 and BOOST_TICKS of 16, 5, 0 and 32. Each has an ideal pipeline whose latches are unknown while they regenerate and for any sample taken before release. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
 
 pytest covers the code reader, the static and wake measurements, the DNL, INL and SNDR measurements, the pipeline model and its parameter file, the readers of the characterisation decks and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail. DNL and INL are taken against the endpoint fit, and SNDR from a coherent record without a window, with DC and the signal bin left out of the noise.
+
+### 7.1 Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that CI does not judge, and the benches that hold the sequencer with VDDA and VDDD at opposite ends. The crossings are defined in signoff/crossings/viomonitor_crossings.toml. The table below gives the worst figure of each row over the crossings, from one `make crossings` at commit fcfb551 (schematic), before the S/H's bootstrap was reworked.
+
+| Crossing             | Process | VDDA   | VDDD   | Temperature | Passives |
+|----------------------|---------|--------|--------|-------------|----------|
+| ss_cold_high_supply  | ss      | 1.98 V | 1.98 V | -40 C       | high     |
+| ff_hot_low_supply    | ff      | 1.62 V | 1.62 V | 85 C        | low      |
+| tt_passives_high     | tt      | 1.80 V | 1.80 V | 27 C        | high     |
+| tt_passives_low      | tt      | 1.80 V | 1.80 V | 27 C        | low      |
+| sf, fs               | sf, fs  | 1.80 V | 1.80 V | 27 C        | typical  |
+| ss_hot               | ss      | 1.62 V | 1.62 V | 85 C        | typical  |
+| ff_cold              | ff      | 1.98 V | 1.98 V | -40 C       | typical  |
+| vdda_low_vddd_high   | tt      | 1.62 V | 1.98 V | 27 C        | typical  |
+| vdda_high_vddd_low   | tt      | 1.98 V | 1.62 V | 27 C        | typical  |
+
+The results are listed below. Every row not listed here was met at every crossing.
+
+| Row                  | Limit      | Worst figure and crossing          | Other misses                                      |
+|----------------------|------------|------------------------------------|---------------------------------------------------|
+| stage_swing          | <= 135 mV  | 204.8 mV at ff_cold                | 199.7 mV at ss_cold_high_supply, 158.6 at sf      |
+| slice_saturation     | 0          | 9 devices at ff_hot_low_supply     | 9 at ss_hot                                       |
+| sh_tracking          | <= 0.1 %   | 0.1227% at ss_hot                  | none                                              |
+| sh_stress            | <= 1.98 V  | 2.90 V at ss_cold_high_supply      | every crossing, 2.45 to 2.81 V                    |
+| doubling_gain        | 1.994 to 2.006 | met, 1.9971 at ss_hot          |                                                   |
+| conveyor_stability   | >= 45 deg  | met, 60.4 deg at ff_hot_low_supply |                                                   |
+| bias_copies          | <= 0.3 %   | met, 0.070% at ff_hot_low_supply   |                                                   |
+| powerdown_current    | <= 3 uA    | met, 0.28 uA at ff_cold            |                                                   |
+| wake_time            | <= 10 us   | met, 8.41 us at both supply crossings |                                                |
+
+The residue swing grows at high supply and low temperature, where the catches of the swing limiter sit further from the dump, and each miss stands in signoff/pending until it is mended.
 
 ## 8 Files
 
