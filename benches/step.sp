@@ -26,7 +26,7 @@ Rpwd   pds   pd   50
 * ----------------------------------------------------------------------------
 * reference and photodiode
 * ----------------------------------------------------------------------------
-* Viref reads the current that enters the IREF pin, against which the codes
+* Vref reads the current that enters the IREF pin, against which the codes
 * are judged. Sample 0 at full scale follows the wake-up and is not judged.
 * Each later level steps half a period before its one sample: zero, full
 * scale, twice full scale (slice 1's residue node rails during transfer),
@@ -34,7 +34,7 @@ Rpwd   pds   pd   50
 Iref   vdda  irefs 10u
 Rref   vdda  irefs 10meg
 Cref   irefs 0     1p
-Viref  irefs iref  0
+Vref   irefs iref  0
 
 Ipd    isense 0 pwl(
 + 0          10u        6.09375u   10u        6.10375u   0          7.09375u   0
@@ -65,8 +65,8 @@ XSEQ   clk pd d1 d2 d3 d4 d5 d6 d7 pd_analog boost reset_odd compare_odd transfe
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(viref)
+save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(vref) v(iref)
 tran 2n 13u 0 10n
-wrdata step.txt v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(viref)
+wrdata step.txt v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsense) i(vref) v(iref)
 .endc
 .end

@@ -46,7 +46,8 @@ def write_record(path, inputs=INPUTS, codes=CODES, reference=REFERENCE, vddd=1.8
     rises = samples + LATENCY * TICK
     stop = rises[-1] + TICK + 200e-9
     waves = {"i(vsense)": _steps(samples[1:] - PERIOD / 2, inputs[1:], inputs[0])}
-    waves["i(viref)"] = [(0.0, reference), (stop, reference)]
+    waves["i(vref)"] = [(0.0, reference), (stop, reference)]
+    waves["iref"] = [(0.0, 0.73), (stop, 0.73)]
 
     # valid
     points = [(0.0, 0.0)]
@@ -66,7 +67,7 @@ def write_record(path, inputs=INPUTS, codes=CODES, reference=REFERENCE, vddd=1.8
     corners = [when for points in waves.values() for when, _ in points]
     time = np.union1d(grid[grid < stop], corners)
 
-    names = [name for name in ("time", "valid", *[f"code{bit}" for bit in range(6, -1, -1)], "i(vsense)", "i(viref)") if name not in drop]
+    names = [name for name in ("time", "valid", *[f"code{bit}" for bit in range(6, -1, -1)], "i(vsense)", "i(vref)", "iref") if name not in drop]
     table = [time if name == "time" else np.interp(time, *zip(*waves[name])) for name in names]
     header = [name if name.startswith(("time", "i(")) else f"v({name})" for name in names]
     lines = [" ".join(f"{name:<15}" for name in header)]
@@ -165,7 +166,7 @@ def test_missing_step_fails(tmp_path):
 
 
 def test_missing_reference_column_fails(tmp_path):
-    path = write_record(tmp_path / "r.txt", drop=("i(viref)",))
+    path = write_record(tmp_path / "r.txt", drop=("i(vref)",))
     with pytest.raises(RecordError, match="missing columns"):
         read_record(path, required=STEP_COLUMNS)
 

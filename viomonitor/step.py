@@ -14,6 +14,7 @@ from viomonitor.codes import (
     CURRENT_COLUMN,
     LATENCY_TICKS,
     RECORD_COLUMNS,
+    REFERENCE_COLUMN,
     RUN_TOLERANCE,
     TICK,
     Conversion,
@@ -23,8 +24,7 @@ from viomonitor.codes import (
     read_record,
 )
 
-REFERENCE_COLUMN = "i(viref)"
-STEP_COLUMNS     = (*RECORD_COLUMNS, REFERENCE_COLUMN)
+STEP_COLUMNS     = RECORD_COLUMNS
 STEPS            = 3
 
 

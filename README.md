@@ -31,22 +31,22 @@ The rows are judged at the corners below, and VDDA and VDDD are set to the same 
 | ss_cold | ss      | 1.62 V | -40 C       | high                     |
 | ff_hot  | ff      | 1.98 V | 85 C        | low                      |
 
-The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit a8900a7, in a fresh clone by .ci/run, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic.
+The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit COMMIT, in a fresh clone by .ci/run, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic. Codes are judged against the current that enters IREF, read by a 0 V source at the pin, which sits at 0.729 V at tt, 0.768 V at ss_cold and 0.697 V at ff_hot (static) and takes 10.107, 10.085 and 10.128 uA from the bench's 10 uA source with 10 MOhm.
 
 | Row                | Limit             | Corners                        | Bench         | Source                             | Figure                                                   |
 |--------------------|-------------------|--------------------------------|---------------|------------------------------------|----------------------------------------------------------|
-| convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic                          | 1 LSB at tt, met                                         |
-| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic                          | 2 LSB at ff_hot, 1 at tt and ss_cold, unmet              |
-| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | schematic until the slice is drawn | 1.99684 at ff_hot, 1.99696 at ss_cold, 1.99807 at tt, met |
-| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic                          | no figure at ff_hot (code 118 for 120), 8.41 us at tt and ss_cold, unmet |
-| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic                          | 8.41 us at tt and ss_cold, missed                        |
-| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic                          | 2.91 uA at ff_hot, 0.40 at ss_cold, 0.090 at tt, met     |
-| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic                          | 920.7 uA at tt (913.1 VDDA, 7.6 VDDD), met               |
+| convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic                          | 0 LSB at tt, every code centre exact, met                |
+| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic                          | 0 LSB at every corner, met                               |
+| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | schematic until the slice is drawn | 1.99758 at ss_cold, 1.99836 at ff_hot, 1.99957 at tt, met |
+| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic                          | 8.41 us at every corner, met                             |
+| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic                          | 8.41 us at every corner, missed                          |
+| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic                          | 0.40 uA at ss_cold, 0.31 at ff_hot, 0.081 at tt, met     |
+| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic                          | 921.2 uA at tt, met                                      |
 | conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic                          | 60.4 deg at ff_hot with 4 pF, met                        |
-| dnl_high           | ≤ 0.75 LSB        | tt, 40 seeds                   | model         | model                              | 0.480 LSB worst of 40 samples, met                       |
-| dnl_low            | ≥ -0.75 LSB       | tt, 40 seeds                   | model         | model                              | -0.291 LSB worst of 40 samples, met                      |
+| dnl_high           | ≤ 0.75 LSB        | tt, 40 seeds                   | model         | model                              | 0.446 LSB worst of 40 samples, met                       |
+| dnl_low            | ≥ -0.75 LSB       | tt, 40 seeds                   | model         | model                              | -0.308 LSB worst of 40 samples, met                      |
 | missing_codes      | 0                 | tt, 40 seeds                   | model         | model                              | 0 in every sample, met                                   |
-| sndr_nyquist       | ≥ 40 dB           | every corner                   | model         | model                              | 40.05 dB at tt, 40.15 at ff_hot, 40.20 at ss_cold, met   |
+| sndr_nyquist       | ≥ 40 dB           | every corner                   | model         | model                              | 41.45 dB at ss_cold, 41.56 at ff_hot, 41.64 at tt, met   |
 | model_agreement    | ≤ 1 LSB           | every corner                   | agreement     | model against schematic            | not yet run                                              |
 | sequencer_checks   | ≥ 100             | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
 | sequencer_failures | 0                 | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
@@ -57,25 +57,29 @@ The table below holds one row for each locked row of the specification. Each fig
 | hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
 | route_violations   | 0                 | one run                        | flow          | logic, routed netlist              | not yet run                                              |
 
-The model's nominal runs give a DNL of 0.19, 0.33 and 0.20 LSB at tt, ss_cold and ff_hot with no missing code. The 40 samples carry the operating points of their draws, and the dynamic terms (charge injection, decision error, settling) enter the nominal runs only.
+The model takes the conveyor's lag as a function of photocurrent and its full scale from the IREF pin current of its own characterisation. Its nominal runs give a DNL within 0.09 and -0.29 LSB at every corner with no missing code. The 40 samples carry the operating points of their draws, and the dynamic terms (charge injection, decision error, settling) enter the nominal runs only.
 
 The project adds its own rows for the blocks, listed below from the same run. Each unmet one stands in signoff/pending.
 
 | Row                              | Limit    | Corners               | Bench         | Source    | Figure                                                   |
 |----------------------------------|----------|-----------------------|---------------|-----------|----------------------------------------------------------|
-| sh_tracking                      | ≤ 0.1 %  | tt, ss_cold           | sh_tracking   | schematic | 0.105% at tt, 0.032% at ss_cold, unmet                   |
+| sndr_margin                      | ≥ 41 dB  | every corner          | model         | model     | 41.45 dB at ss_cold, met                                 |
+| powerdown_budget                 | ≤ 1.5 uA | every corner          | powerdown     | schematic | 0.40 uA at ss_cold, met                                  |
+| step                             | ≤ 1 LSB  | every corner          | step          | schematic | 0 LSB at every corner, met (20 uA itself reads 58, listed) |
+| bias_copies                      | ≤ 0.3 %  | every corner          | bias_settling | schematic | 0.238% at ff_hot, 0.210 at ss_cold, 0.039 at tt, met     |
+| bias_settling                    | ≤ 0.05 % | every corner          | bias_settling | schematic | 0.018% at ss_cold, 0.0097 at ff_hot, 0.0025 at tt, met   |
+| sh_tracking                      | ≤ 0.1 %  | every corner          | sh_tracking   | schematic | 0.0966% at ff_hot, 0.048 at tt, 0.011 at ss_cold, met    |
+| sh_stress                        | ≤ 1.98 V | every corner          | sh_tracking   | schematic | 2.81 V at ff_hot, 2.68 at tt, 2.65 at ss_cold, unmet     |
 | comparator_resolution            | 0 wrong  | every corner          | comparator    | schematic | 0 wrong decisions of 12 at every corner, met             |
-| comparator_resolution_low_supply | 0 wrong  | ff_hot at 1.62 V      | comparator    | schematic | 0 wrong decisions of 12, met                             |
-| stage_swing                      | ≤ 135 mV | every corner          | stage_swing   | schematic | 132.0 mV at tt, 127.3 at ff_hot, 52.2 at ss_cold, met    |
-| stage_kick                       | ≤ 56 uV  | every corner          | stage_swing   | schematic | 21.6 uV at ss_cold, 2.0 at ff_hot, 0.3 at tt, met        |
-| slice_saturation                 | 0        | tt                    | slice_op      | schematic | 29 devices, unmet (static phases give no boost)          |
-| slice_saturation_corners         | 0        | ss_cold, ff_hot       | slice_op      | schematic | 70 at ss_cold, 6 at ff_hot, unmet                        |
-| bias_settling                    | ≤ 0.05 % | every corner          | bias_settling | schematic | 0.0096% at ff_hot, 0.0040 at tt, 0.0030 at ss_cold, met  |
-| mirror_ratio_slice2              | ≤ 0.14 % | tt, sigma of 40 seeds | model         | schematic | 0.127%, met                                              |
-| mirror_ratio_slice3              | ≤ 0.14 % | tt, sigma of 40 seeds | model         | schematic | 0.115%, met                                              |
-| source_unit                      | ≤ 0.1 %  | tt, sigma of 40 seeds | model         | schematic | 0.106%, unmet                                            |
+| comparator_resolution_low_supply | 0 wrong  | every corner, 1.62 V  | comparator    | schematic | 0 wrong decisions of 12 at every corner, met             |
+| stage_swing                      | ≤ 135 mV | every corner          | stage_swing   | schematic | 131.9 mV at tt, 127.6 at ff_hot, 52.5 at ss_cold, met    |
+| stage_kick                       | ≤ 56 uV  | every corner          | stage_swing   | schematic | 20.6 uV at ss_cold, 2.8 at ff_hot, 0.9 at tt, met        |
+| slice_saturation                 | 0        | every corner          | slice_op      | schematic | 49 devices at ss_cold, 0 at tt and ff_hot, unmet         |
+| mirror_ratio_slice2              | ≤ 0.14 % | tt, sigma of 40 seeds | model         | schematic | 0.148%, unmet (0.127% on the netlist of commit a8900a7)  |
+| mirror_ratio_slice3              | ≤ 0.14 % | tt, sigma of 40 seeds | model         | schematic | 0.144%, unmet (0.115% on the netlist of commit a8900a7)  |
+| source_unit                      | ≤ 0.1 %  | tt, sigma of 40 seeds | model         | schematic | 0.125%, unmet                                            |
 
-The run took 20 min 32 s of wall time on 8 cores, and its bench runs 95 core-minutes in all, of which the power deck takes 18 minutes in one run and the 40 model samples with the three nominal runs 19.5 minutes.
+The planted circuit fault, the conveyor's compensation capacitor at a quarter of its area, is caught by conveyor_stability (23.8 deg at ff_hot with 4 pF). The run took WALL of wall time on 8 cores, and its bench runs CORE core-minutes in all, of which the 40 model samples with the three nominal runs take 23 minutes and the three static runs 16.
 
 The stretch row is printed and gates nothing. The model takes its block parameters from simulations at the same corner. Its sampling noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
@@ -149,14 +153,14 @@ Each block is one SPICE file and one signoff cell, except the parents, which dec
 
 | Cell                     | File                              | Function                                                               | Budget at tt              |
 |--------------------------|-----------------------------------|------------------------------------------------------------------------|---------------------------|
-| viomonitor_conveyor      | spice/viomonitor_conveyor.sp      | regulated NMOS common gate holding IIN at 0.5 V, sources Ib + 2 Iin    | 60 uA (76 uA measured)    |
+| viomonitor_conveyor      | spice/viomonitor_conveyor.sp      | regulated NMOS common gate holding IIN at 0.5 V, sources Ib + 2 Iin through a 1.35 pF output filter that narrows S/H 1's noise band | 60 uA (76 uA measured)    |
 | viomonitor_bias          | spice/viomonitor_bias.sp          | NMOS diode on IREF, 100 uA vbp diode of array units, cascode lines, counted fast-start leg, iref precharge | 160 uA |
 | viomonitor_sources       | spice/viomonitor_sources.sp       | common-centroid PMOS array on vbp with every pedestal and reference of the conveyor and the slices | no own current |
 | viomonitor_sample_hold   | spice/viomonitor_sample_hold.sp   | NMOS memory with lvt cascode, bootstrapped gate and drain switches     | 10 to 30 uA               |
 | viomonitor_bootstrap     | spice/viomonitor_bootstrap.sp     | gate drive that holds an NMOS switch about VDDA above its input line   | switching only            |
 | viomonitor_stage         | spice/viomonitor_stage.sp         | four output units on the held gate, cascodes of its array sources, Iref steered by D, residue swing limited during compare | 50 to 70 uA |
 | viomonitor_comparator    | spice/viomonitor_comparator.sp    | MIM coupling, two auto-zeroed lvt stages with PMOS loads on the bias lines, buffer, regenerative latch | 10 uA (9.5 uA measured) |
-| viomonitor_phase_driver  | spice/viomonitor_phase_driver.sp  | phase buffer from VDDA, gate switch opens before drain switch          | 30 uA                     |
+| viomonitor_phase_driver  | spice/viomonitor_phase_driver.sp  | phase buffer from VDDA, gate switch opens before drain switch, PMOS l=0.18 for low power-down leakage | 30 uA                     |
 | viomonitor_slice         | spice/viomonitor_slice.sp         | S/H, stage and comparator with small units (slices 1 and 4 to 7)       | 70 uA                     |
 | viomonitor_slice_matched | spice/viomonitor_slice_matched.sp | the same circuit with large matched units (slices 2 and 3)             | 70 uA                     |
 | viomonitor_adc           | spice/viomonitor_adc.sp           | conveyor, bias, phase drivers and seven slices                         | 740 uA with the sequencer |
