@@ -1300,6 +1300,38 @@ therefore not kept. Its figures show what the next attempt needs:
   fall at ff_hot from 0.101% to 0.044%, and the matched S/H then needs more
   speed at ff_hot from something other than a narrower unit.
 
+2.17 Crossings
+--------------
+
+``make crossings`` ran each block's shortest bench at eight crossings of the
+specification's ranges and powerdown and wake with VDDA and VDDD at opposite
+ends, at commit fcfb551 (schematic, before the rework of section 2.16 was
+simulated). It took about 20 minutes on six cores. The README, section 7.1,
+gives the table. Four rows missed at a crossing:
+
+* stage_swing reached 204.8 mV at ff_cold, 199.7 mV at ss_cold_high_supply and
+  158.6 mV at sf against 135 mV. The catches of the swing limiter take their
+  distance from the dump from weak-inversion replicas, and at high supply and
+  low temperature the clamped level and the catch levels sit further apart.
+  Not yet mended.
+* slice_saturation listed 9 devices at ff_hot_low_supply and at ss_hot, not
+  yet examined.
+* sh_tracking read 0.1227% at ss_hot, slow devices at 85 C and 1.62 V. The
+  CI corners read at most 0.097% on the final netlist, whose bootstrap and
+  logic leakage fell after the run.
+* sh_stress missed at every crossing, as at the CI corners.
+
+Each stands in signoff/pending. doubling_gain, conveyor_stability,
+bias_copies, bias_settling, comparator_resolution, stage_kick, powerdown and
+wake were met at every crossing.
+
+The reworked bias adds one local loop. The vcr line is a replica of the
+reference cascode with its source on vbp, so vbp sets the reference diode's
+drain, whose Vgs sets the sinks that pull vbp. The loop gain is that of a
+long reference device's drain on its own gate, well below one, and
+bias_settling shows the lines settling within 0.05% at every corner and
+crossing, but no row yet shows its stability on its own.
+
 3 Tools
 =======
 

@@ -31,7 +31,7 @@ The rows are judged at the corners below, and VDDA and VDDD are set to the same 
 | ss_cold | ss      | 1.62 V | -40 C       | high                     |
 | ff_hot  | ff      | 1.98 V | 85 C        | low                      |
 
-The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit COMMIT, in a fresh clone by .ci/run, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic. Codes are judged against the current that enters IREF, read by a 0 V source at the pin, which sits at 0.729 V at tt, 0.768 V at ss_cold and 0.697 V at ff_hot (static) and takes 10.107, 10.085 and 10.128 uA from the bench's 10 uA source with 10 MOhm.
+The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit 278892b, in a fresh clone by .ci/run, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic. Codes are judged against the current that enters IREF, read by a 0 V source at the pin, which sits at 0.729 V at tt, 0.768 V at ss_cold and 0.697 V at ff_hot (static) and takes 10.107, 10.085 and 10.128 uA from the bench's 10 uA source with 10 MOhm.
 
 | Row                | Limit             | Corners                        | Bench         | Source                             | Figure                                                   |
 |--------------------|-------------------|--------------------------------|---------------|------------------------------------|----------------------------------------------------------|
@@ -79,7 +79,7 @@ The project adds its own rows for the blocks, listed below from the same run. Ea
 | mirror_ratio_slice3              | ≤ 0.14 % | tt, sigma of 40 seeds | model         | schematic | 0.144%, unmet (0.115% on the netlist of commit a8900a7)  |
 | source_unit                      | ≤ 0.1 %  | tt, sigma of 40 seeds | model         | schematic | 0.125%, unmet                                            |
 
-The planted circuit fault, the conveyor's compensation capacitor at a quarter of its area, is caught by conveyor_stability (23.8 deg at ff_hot with 4 pF). The run took WALL of wall time on 8 cores, and its bench runs CORE core-minutes in all, of which the 40 model samples with the three nominal runs take 23 minutes and the three static runs 16.
+The planted circuit fault, the conveyor's compensation capacitor at a quarter of its area, is caught by conveyor_stability (23.8 deg at ff_hot with 4 pF). The run took 13 min 50 s of wall time on 8 cores, and its 90 bench runs 95.4 core-minutes in all, of which the 40 model samples with the three nominal runs take 23.3 minutes, the three static runs 16.8, the three step runs 8.1 and the power bench 5.5 in its two runs.
 
 The stretch row is printed and gates nothing. The model takes its block parameters from simulations at the same corner. Its sampling noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
