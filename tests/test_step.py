@@ -10,6 +10,7 @@ import pytest
 
 from viomonitor.codes import RecordError, read_record
 from viomonitor.step import STEP_COLUMNS, measure_step, main
+from test_codes import _steps
 
 ROOT      = Path(__file__).resolve().parents[1]
 TICK      = 62.5e-9
@@ -27,14 +28,6 @@ CODES  = [127, 0, 127, 127, 64]
 # ---------------------------------------------------------------------------
 # Synthetic records
 # ---------------------------------------------------------------------------
-def _steps(times, values, start):
-    points = [(0.0, start)]
-    for when, value in zip(times, values):
-        if value != points[-1][1]:
-            points += [(when - EDGE / 2, points[-1][1]), (when + EDGE / 2, value)]
-    return points
-
-
 def write_record(path, inputs=INPUTS, codes=CODES, reference=REFERENCE, vddd=1.8, reversed_bits=False, drop=()):
     """An ngspice-style wrdata table of a step run on an irregular time grid.
 
