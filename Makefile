@@ -91,7 +91,7 @@ convert: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
 # row, and both of its tables are printed, misses too. Not part of CI.
 CROSSINGS_CONFIG := signoff/crossings/viomonitor_crossings.toml
 CROSSINGS        := ss_cold_high_supply,ff_hot_low_supply,tt_passives_high,tt_passives_low,sf,fs,ss_hot,ff_cold
-CROSSING_BENCHES := conveyor_loop bias_settling sh_tracking comparator stage_swing slice_op gain powerdown
+CROSSING_BENCHES := conveyor_loop bias_loop bias_settling sh_tracking comparator stage_swing slice_op gain powerdown
 SUPPLY_CROSSINGS := vdda_low_vddd_high,vdda_high_vddd_low
 SUPPLY_BENCHES   := powerdown wake
 CROSSING_CORES   ?= 8

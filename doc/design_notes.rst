@@ -1327,10 +1327,35 @@ wake were met at every crossing.
 
 The reworked bias adds one local loop. The vcr line is a replica of the
 reference cascode with its source on vbp, so vbp sets the reference diode's
-drain, whose Vgs sets the sinks that pull vbp. The loop gain is that of a
-long reference device's drain on its own gate, well below one, and
-bias_settling shows the lines settling within 0.05% at every corner and
-crossing, but no row yet shows its stability on its own.
+drain, whose Vgs sets the sinks that pull vbp. Section 2.18 gives the row
+that shows its stability.
+
+2.18 Stability of the vcr loop
+------------------------------
+
+The vcr replica closes a positive loop. A rise of vbp lifts vcr and the
+reference cascode's source nref, the reference diode then needs less gate for
+its fixed current, and the eleven sinks on iref pull less from vbp. The loop
+gain is the reference diode's gds over gm, times the sinks' gm over the vbp
+diodes' gm, times the replica's follow factor, about 0.003.
+
+``bias_loop`` shows the loop's stability at every corner. It is a small-signal
+bench of the bias with the source array as its load, every unit draining into
+0.9 V, and one PMOS copy behind a stage cascode. It reads the response from
+the IREF pin current to the copy and the impedances of the vcr and vbp lines
+from 1 kHz to 1 GHz, and the row ``bias_loop_peaking`` holds the largest
+peaking of the three to 0.3 dB, the peaking of a second-order loop with
+60 degrees of phase margin. Every response falls monotonically from 1 kHz,
+so the figure is 0 dB at tt, ss_cold and ff_hot and at the eight crossings
+(signoff sim ``bias_loop``, schematic, commit after 0c5d05f). The response's
+bandwidth is 337 to 359 kHz at the CI corners.
+
+A scratch copy of the tt, ss_cold and ff_hot runs opened the loop at the
+reference cascode's gate, which is capacitive, with a series source. The loop
+gain read -49.9, -48.6 and -51.1 dB at 1 kHz with a phase of 180 degrees
+(positive feedback), and stayed below -9.7 dB up to 1 GHz, where capacitive
+feedthrough raises it. With the magnitude below one at every frequency the
+loop cannot oscillate or latch, whatever its phase.
 
 3 Tools
 =======
