@@ -51,26 +51,14 @@ $(BUILD)/sequencer_cells.sp: $(BUILD)/sequencer_cells.json viomonitor/cell_netli
 	@test -n "$(PDK_ROOT)" || { echo "sequencer-cells: PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) -m viomonitor.cell_netlist $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
-$(BUILD)/sequencer_tb.vvp: $(SEQ_RTL) verification/sequencer_tb.sv | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s sequencer_tb -o $@ $^
-
-$(BUILD)/reset_test.vvp: $(SEQ_RTL) verification/reset_test.sv | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s reset_test -o $@ $^
-
-# The self-checking bench passes only with at least 100 checks and no
-# failure, and the reset test only with no unknown output.
-sequencer-test: $(BUILD)/sequencer_tb.vvp $(BUILD)/reset_test.vvp
-	$(VVP) -n $(BUILD)/sequencer_tb.vvp | tee $(BUILD)/sequencer_tb.log
-	$(VVP) -n $(BUILD)/reset_test.vvp | tee $(BUILD)/reset_test.log
-	@passed=0; failed=0; \
-	if awk '/^checks = /{c=$$3} /^failures = /{f=$$3} END{exit !(c >= 100 && f == "0")}' \
-	    $(BUILD)/sequencer_tb.log; then passed=$$((passed+1)); \
-	else failed=$$((failed+1)); echo "sequencer_tb: FAILED"; fi; \
-	if awk '/^unknown_outputs = /{u=$$3} END{exit !(u == "0")}' \
-	    $(BUILD)/reset_test.log; then passed=$$((passed+1)); \
-	else failed=$$((failed+1)); echo "reset_test: FAILED"; fi; \
-	echo "sequencer-test: $$passed passed, $$failed failed"; \
-	test $$failed -eq 0
+# The self-checking bench feeds the sequencer the model's decisions and
+# checks its codes against the model's, and the reset test looks for unknown
+# outputs. It passes only with at least 100 checks, no failure and no unknown.
+sequencer-test: $(BUILD)/python.stamp
+	$(PYTHON) -m viomonitor.sequencer_bench --out $(BUILD)/sequencer-test | tee $(BUILD)/sequencer-test.log
+	@awk '/^checks = /{c=$$3} /^failures = /{f=$$3} /^unknown_outputs = /{u=$$3} \
+	    END{exit !(c >= 100 && f == "0" && u == "0")}' $(BUILD)/sequencer-test.log \
+	    || { echo "sequencer-test: FAILED"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Whole converter at tt

@@ -5,8 +5,7 @@
 
 module sequencer_lane #(
     parameter int W    = 48,
-    parameter int B    = 16,
-    parameter int SEED = 16'hACE1
+    parameter int B    = 16
 ) (
     input logic clk,
     input logic pd
@@ -17,6 +16,7 @@ module sequencer_lane #(
   localparam realtime  T_HOLD         = 0.5;    // latch clock-to-output, ns
   localparam realtime  T_REGEN        = 10.0;   // latch regeneration, ns (X)
   localparam int       DEPTH          = 1024;   // remembered samples
+  localparam int       VECTORS_MAX    = 4096;
 
   logic [6:0] decision;
   logic       pd_analog, boost;
@@ -67,23 +67,35 @@ module sequencer_lane #(
   endfunction
 
   // ---------------------------------------------------------------------------
-  // Input codes and the ideal analog pipeline
+  // Model vectors
   // ---------------------------------------------------------------------------
-  logic [15:0] lfsr = 16'(SEED);
-  int          inputs = 0;            // codes handed out so far
-  logic [6:0]  sample_code [DEPTH];   // by sample number since release
-  logic        sample_taken[DEPTH];
+  // Each sample takes the next vector of the model's decisions, D1 to D7 as
+  // the slices latch them, and the code that the model gives for them. The
+  // vectors repeat once used up.
+  logic [6:0] model_decision[VECTORS_MAX];
+  logic [6:0] model_code    [VECTORS_MAX];
+  int         vectors = 0;
+  int         inputs  = 0;            // vectors handed out so far
+  int         sample_vector[DEPTH];   // by sample number since release
+  logic       sample_taken [DEPTH];
 
-  function automatic logic [6:0] next_input();
-    logic [6:0] x;
-    if (inputs < 128) begin
-      x = 7'(inputs);                          // ramp
+  initial begin : load
+    string decision_file, code_file;
+    if (!$value$plusargs("decisions=%s", decision_file) || !$value$plusargs("codes=%s", code_file)
+        || !$value$plusargs("vectors=%d", vectors) || vectors < 1 || vectors > VECTORS_MAX) begin
+      $display("FAIL: the model vectors are not given (+decisions, +codes, +vectors)");
+      vectors = 0;
     end else begin
-      lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-      x = lfsr[6:0];
+      $readmemh(decision_file, model_decision, 0, vectors - 1);
+      $readmemh(code_file, model_code, 0, vectors - 1);
     end
+  end
+
+  function automatic int next_input();
+    int index;
+    index = (vectors > 0) ? inputs % vectors : 0;
     inputs++;
-    return x;
+    return index;
   endfunction
 
   // Sample number of a sampling edge r_s (r_s >= 0, tick 0 starts there).
@@ -91,11 +103,9 @@ module sequencer_lane #(
     return (r_s - (W % TICKS_PER_CODE)) / TICKS_PER_CODE;
   endfunction
 
-  // D_k of a code: b_k for odd k, ~b_k for even k (k = 1..7).
-  function automatic logic d_of(input logic [6:0] x, input int k);
-    logic b;
-    b = x[7-k];
-    return (k % 2 == 1) ? b : ~b;
+  // D_k of a sample, k = 1..7
+  function automatic logic d_of(input int index, input int k);
+    return model_decision[index][k-1];
   endfunction
 
   // Slice k latches a sample's decision at the end of its compare tick, the
@@ -118,7 +128,7 @@ module sequencer_lane #(
       for (int i = 0; i < DEPTH; i++) sample_taken[i] = 1'b0;
     end else begin
       if (tick_of(r) == 0) begin
-        sample_code[sample_of(r) % DEPTH]  = next_input();
+        sample_vector[sample_of(r) % DEPTH] = next_input();
         sample_taken[sample_of(r) % DEPTH] = 1'b1;
       end
       for (k = 1; k <= 7; k++) begin
@@ -126,7 +136,7 @@ module sequencer_lane #(
         if (tick_of(r_s) == 0) begin
           latching[k-1] = 1'b1;
           if (r_s >= 0 && sample_taken[sample_of(r_s) % DEPTH])
-            next_d[k-1] = d_of(sample_code[sample_of(r_s) % DEPTH], k);
+            next_d[k-1] = d_of(sample_vector[sample_of(r_s) % DEPTH], k);
           else
             next_d[k-1] = 1'bx;  // sample taken before release
         end
@@ -193,7 +203,7 @@ module sequencer_lane #(
     prev_valid = valid;
 
     if (exp_valid) begin
-      exp_code = sample_code[sample_of(r - LATENCY) % DEPTH];
+      exp_code = model_code[sample_vector[sample_of(r - LATENCY) % DEPTH]];
       codes++;
     end
     check(code === exp_code, $sformatf("code %0d expected %0d%s", code, exp_code,
@@ -212,10 +222,15 @@ module sequencer_tb;
 
   always #(T_CLK / 2) clk = ~clk;
 
-  sequencer_lane #(.W(48),  .B(16), .SEED(16'hACE1)) lane48  (.clk(clk), .pd(pd));
-  sequencer_lane #(.W(20),  .B(5),  .SEED(16'h1D0F)) lane20  (.clk(clk), .pd(pd));
-  sequencer_lane #(.W(100), .B(0),  .SEED(16'hBEEF)) lane100 (.clk(clk), .pd(pd));
-  sequencer_lane #(.W(80),  .B(32), .SEED(16'h7A3C)) lane80  (.clk(clk), .pd(pd));
+  sequencer_lane #(.W(48),  .B(16)) lane48  (.clk(clk), .pd(pd));
+  sequencer_lane #(.W(20),  .B(5))  lane20  (.clk(clk), .pd(pd));
+  sequencer_lane #(.W(100), .B(0))  lane100 (.clk(clk), .pd(pd));
+  sequencer_lane #(.W(80),  .B(32)) lane80  (.clk(clk), .pd(pd));
+
+  // A bench without its vectors checks nothing, so it counts as failed.
+  function automatic int unloaded();
+    return (lane48.vectors == 0) + (lane20.vectors == 0) + (lane100.vectors == 0) + (lane80.vectors == 0);
+  endfunction
 
   // Wait for n rising edges, then move to the middle of a tick plus an offset.
   task automatic ticks(input int n, input realtime offset);
@@ -249,9 +264,9 @@ module sequencer_tb;
 
     $display("codes checked: W=48 %0d, W=20 %0d, W=100 %0d, W=80 %0d",
              lane48.codes, lane20.codes, lane100.codes, lane80.codes);
-    // make sequencer-test reads these two lines
     $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks + lane80.checks);
-    $display("failures = %0d", lane48.failures + lane20.failures + lane100.failures + lane80.failures);
+    $display("failures = %0d",
+             lane48.failures + lane20.failures + lane100.failures + lane80.failures + unloaded());
     $finish(0);
   end
 
@@ -259,8 +274,9 @@ module sequencer_tb;
   initial begin
     #(2_000_000.0);
     $display("FAIL: time-out");
-    $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks);
-    $display("failures = %0d", lane48.failures + lane20.failures + lane100.failures + 1);
+    $display("checks = %0d", lane48.checks + lane20.checks + lane100.checks + lane80.checks);
+    $display("failures = %0d",
+             lane48.failures + lane20.failures + lane100.failures + lane80.failures + unloaded() + 1);
     $finish(0);
   end
 

@@ -242,6 +242,7 @@ class Pipeline:
         slope = np.zeros_like(photo) if slope is None else np.asarray(slope, float)
         previous = [IB] * (SLICES + 1)
         codes = np.empty(photo.size, dtype=int)
+        self.decisions = np.zeros((photo.size, SLICES), dtype=int)
         for n, (current, rate) in enumerate(zip(photo, slope)):
             # conveyor pole and S/H 1 tracking lag, both as a delay of the input
             held = self.conveyor(current - self.conveyor_tau(current) * rate)
@@ -256,6 +257,7 @@ class Pipeline:
                 # node current, shared by the decision and the transfer (R18)
                 u = stage.first - 2 * (1 + stage.mirror(IB + x)) * (IB + x)
                 decision = int(u + stage.decision_error < 0)
+                self.decisions[n, k - 1] = decision
                 bit = decision if k % 2 else 1 - decision
                 code |= bit << (SLICES - k)
                 if k == SLICES:
@@ -278,6 +280,22 @@ class Pipeline:
                 previous[k] = x
             codes[n] = code
         return codes
+
+
+def ideal_parameters(full_scale: float = FULL_SCALE) -> dict:
+    """Static parameters of exact slices: conveyor gain 2, references 2 Ib and Ib."""
+    held = [IB, IB + 2 * full_scale]
+    return {
+        "dynamic": False,
+        "conveyor": {"photo_a": [0.0, full_scale], "output_a": [IB, IB + 2 * full_scale], "gain": 2.0, "pedestal_a": 0.0},
+        "slices": [
+            {"held_a": held, "mirror_error": [0.0, 0.0], "first_a": 2 * IB + 2 * full_scale,
+             "pedestal_a": IB, "second_a": 2 * full_scale}
+            for _ in range(SLICES)
+        ],
+        "reference_a": full_scale,
+        "array": {"base_scale": 1.0, "small_scale": 1.0},
+    }
 
 
 # ---------------------------------------------------------------------------
