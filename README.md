@@ -178,14 +178,14 @@ The conveyor's own figures are listed below, from `signoff sim` of conveyor_loop
 
 ## 6 Set-up and use
 
-The project needs these tools on the machine: ngspice, Icarus Verilog (iverilog and vvp), Yosys, GNU make, Python 3.11 with pip, and signoff. signoff is installed on the machine as /usr/local/bin/signoff and is not part of the project. The Python packages (numpy, scipy, matplotlib and pytest) are pinned in requirements.txt. numpy stays at 2.4.6 because python3 also sees the site-packages of signoff's own Python, which holds numpy 2.4.6, and pip would uninstall that copy to install any other version and so break signoff.
+The project needs these tools on the machine: ngspice, Icarus Verilog (iverilog and vvp), Yosys, OpenROAD with OpenSTA (openroad and sta) and the OpenROAD flow scripts in FLOW_HOME, GNU make, Python 3.11 with pip, and signoff. signoff is installed on the machine as /usr/local/bin/signoff and is not part of the project. The Python packages (numpy, scipy, matplotlib and pytest) are pinned in requirements.txt. numpy stays at 2.4.6 because python3 also sees the site-packages of signoff's own Python, which holds numpy 2.4.6, and pip would uninstall that copy to install any other version and so break signoff.
 
 On a fresh machine two commands do all the set-up. `make convert` runs the whole converter at tt and prints its codes against the ideal ones, and `make test` builds everything, passes the tests and runs signoff. Both install the pinned Python packages on first use. The make targets are listed below.
 
 | Command               | Action                                                                                     |
 |-----------------------|--------------------------------------------------------------------------------------------|
 | `make`                | compiles the sequencer into build/sequencer.vvp for d_cosim and writes its cell netlist build/sequencer_cells.sp |
-| `make sequencer-test` | runs the sequencer testbench and reset test in Icarus                                      |
+| `make sequencer-test` | runs the sequencer testbench on the model's vectors and the reset test in Icarus           |
 | `make sequencer-cells` | synthesises the sequencer with Yosys and writes its netlist of kit cells to build/sequencer_cells.sp |
 | `make convert`        | simulates the static bench at tt and prints level, time, input, ideal code, code and error |
 | `make test`           | pytest, sequencer-test and `signoff run` on each configuration in signoff/                 |
@@ -197,7 +197,7 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, and `make test` passes it. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make test`.
 
-CI runs .ci/run in a fresh clone. It installs make, patch, git and ca-certificates from Debian and the Python packages from requirements.txt, stops with a message if ngspice, iverilog, vvp, yosys, signoff or python3 is missing or if PDK_ROOT does not point at the sky130A kit, runs `make test`, and prints the wall time of each bench run, taken from its run folder under build/signoff, and its own wall time.
+CI runs .ci/run in a fresh clone. It installs make, patch, git and ca-certificates from Debian and the Python packages from requirements.txt, stops with a message if ngspice, iverilog, vvp, yosys, openroad, sta, signoff or python3 is missing, if FLOW_HOME does not hold the OpenROAD flow or if PDK_ROOT does not point at the sky130A kit, runs `make test`, and prints the wall time of each bench run, taken from its run folder under build/signoff, and its own wall time.
 
 ## 7 Verification
 
@@ -221,12 +221,13 @@ The locked rows name the first benches below, and the project's own rows add the
 | bias_settling | deck            | bias lines loaded by the whole converter, copies read at the end of the settling count           | project row          |
 | model         | command         | operating points of bias, array, conveyor and slices every run, transients and .noise a corner | in the configuration |
 | agreement     | command         | whole converter on a 32-point ramp, then the model at the same corner                           | not yet written      |
-| sequencer     | command         | sequencer testbench and reset test in Icarus                                                    | make target only     |
-| flow          | command         | the stock OpenROAD flow on sky130hd, timed by OpenSTA with a 5% derate                          | not yet written      |
+| sequencer     | command         | sequencer testbench on the model's decisions and codes, and reset test, in Icarus               | in the configuration |
+| flow          | command         | the stock OpenROAD flow on sky130hd, timed by OpenSTA at four Liberty corners with a 5% derate  | in the configuration |
+| bias_loop     | deck            | bias with the source array as its load, small-signal peaking of the pin-to-copy response and of the vcr and vbp lines | project row |
 
 The photodiode bench model is a current source in parallel with cpd (2 pF by default) and 1 GOhm. IREF comes from a 10 uA source with 10 MOhm and 1 pF. CLK and PD reach the sequencer through 50 Ohm with 0.2 ns edges.
 
-The sequencer testbench runs four sequencers side by side, with SETTLE_TICKS of 48, 20, 100 and 80 and BOOST_TICKS of 16, 5, 0 and 32. Each has an ideal pipeline whose latches are unknown while they regenerate and for any sample taken before release. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
+The sequencer bench writes, from the model with exact slices, the decisions D1 to D7 and the code of 384 inputs: every code centre in order, then 256 samples of the sine near Nyquist at -1 dBFS. The testbench runs four sequencers side by side, with SETTLE_TICKS of 48, 20, 100 and 80 and BOOST_TICKS of 16, 5, 0 and 32. Each feeds its sequencer the model's D_k at the edge where slice k latches it, with the latch output unknown while it regenerates and for any sample taken before release, and checks CODE and VALID against the model's codes. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
 
 pytest covers the code reader, the static and wake measurements, the DNL, INL and SNDR measurements, the pipeline model and its parameter file, the readers of the characterisation decks and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail. DNL and INL are taken against the endpoint fit, and SNDR from a coherent record without a window, with DC and the signal bin left out of the noise.
 
@@ -273,7 +274,7 @@ The project is laid out as follows.
 | rtl/             | the sequencer                                                               |
 | verification/    | the sequencer testbench and reset test                                      |
 | viomonitor/      | Python package for the measurements and the cell-netlist converter          |
-| flow/            | Yosys script that maps the sequencer onto sky130_fd_sc_hd cells             |
+| flow/            | Yosys script of the sequencer's cell netlist, OpenROAD flow settings, SDC and OpenSTA script |
 | tests/           | pytest, with own inputs in tests/cases/ and outside ones in tests/fixtures/ |
 | signoff/         | the signoff configuration, the locked limits and any pending list           |
 | doc/             | design review table and design notes                                        |
