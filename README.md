@@ -229,6 +229,8 @@ The photodiode bench model is a current source in parallel with cpd (2 pF by def
 
 The sequencer bench writes, from the model with exact slices, the decisions D1 to D7 and the code of 384 inputs: every code centre in order, then 256 samples of the sine near Nyquist at -1 dBFS. The testbench runs four sequencers side by side, with SETTLE_TICKS of 48, 20, 100 and 80 and BOOST_TICKS of 16, 5, 0 and 32. Each feeds its sequencer the model's D_k at the edge where slice k latches it, with the latch output unknown while it regenerates and for any sample taken before release, and checks CODE and VALID against the model's codes. The testbench keeps its own time from the fall of PD and compares every output in the middle of every tick. It runs 300 conversions, a power-down in the middle of a tick and a PD glitch shorter than a tick. It passes with at least 100 checks and no failure. The reset test holds PD high from time 0 for 20 cycles and then runs 200 cycles, and passes only if no output is ever unknown.
 
+The flow bench takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd with the settings in flow/sequencer.mk, repairing at the slow and fast libraries together (ss at 1.60 V and ff at 1.95 V, both -40 C) with 0.1 ns of hold margin. OpenSTA then times the routed netlist with its extracted parasitics at ss 1.60 V and ff 1.95 V, each at -40 C and 100 C, and the worse temperature gives each corner's figure. The constraints in flow/sequencer.sdc set the 16 MHz clock with 0.25 ns of uncertainty, a fifth of the period outside the block on the decisions and the outputs, PD as asynchronous, and the 5% derate early and late. The route violations are the detailed router's last count and the antenna check's net and pin violations, and a report without one of them fails the bench.
+
 pytest covers the code reader, the static and wake measurements, the DNL, INL and SNDR measurements, the pipeline model and its parameter file, the readers of the characterisation decks and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail. DNL and INL are taken against the endpoint fit, and SNDR from a coherent record without a window, with DC and the signal bin left out of the noise.
 
 ### 7.1 Crossings
