@@ -167,6 +167,44 @@ def _curve(x: list[float], y: list[float]) -> Callable[[float], float]:
     return value
 
 
+def first_held(conveyor, conveyor_tau, tracking_tau, current: float, rate: float) -> float:
+    """Current that S/H 1 holds for a photocurrent and its slope in A/s.
+
+    The conveyor's pole and S/H 1's tracking lag both act as a delay of the
+    input, each with its own time constant at the present current.
+    """
+    held = conveyor(current - conveyor_tau(current) * rate)
+    gain = (conveyor(current + 1e-9) - conveyor(current - 1e-9)) / 2e-9
+    return held - tracking_tau(held) * gain * rate
+
+
+def held_record(parameters: dict, photo, slope) -> np.ndarray:
+    """S/H 1's held currents for photocurrents and slopes, from the conveyor and lag tables alone."""
+    if not isinstance(parameters, dict):
+        raise ParameterError("parameters must be a mapping")
+    conveyor = _section(parameters, "conveyor")
+    lag = _section(parameters, "conveyor_lag")
+    tracking = _section(parameters, "tracking")
+    tables = {}
+    for where, section, x, y in (
+        ("conveyor", conveyor, "photo_a", "output_a"),
+        ("conveyor_lag", lag, "photo_a", "tau_s"),
+        ("tracking", tracking, "held_a", "tau_s"),
+    ):
+        points = _table(section.get(x), f"{where}.{x}")
+        _rising(points, f"{where}.{x}")
+        tables[where] = _curve(points, _table(section.get(y), f"{where}.{y}", points.size))
+    photo, slope = np.asarray(photo, float), np.asarray(slope, float)
+    if photo.shape != slope.shape:
+        raise ParameterError("photocurrents and slopes differ in length")
+    return np.array(
+        [
+            first_held(tables["conveyor"], tables["conveyor_lag"], tables["tracking"], current, rate)
+            for current, rate in zip(photo, slope)
+        ]
+    )
+
+
 @dataclass
 class Slice:
     mirror: Callable[[float], float]
@@ -243,10 +281,7 @@ class Pipeline:
         previous = [IB] * (SLICES + 1)
         codes = np.empty(photo.size, dtype=int)
         for n, (current, rate) in enumerate(zip(photo, slope)):
-            # conveyor pole and S/H 1 tracking lag, both as a delay of the input
-            held = self.conveyor(current - self.conveyor_tau(current) * rate)
-            gain = (self.conveyor(current + 1e-9) - self.conveyor(current - 1e-9)) / 2e-9
-            held -= self.tracking_tau(held) * gain * rate
+            held = first_held(self.conveyor, self.conveyor_tau, self.tracking_tau, current, rate)
             x = (1 + self.first_gain_error) * held - IB + self.first_offset
             if noise is not None:
                 x += self.first_noise * noise.standard_normal()
