@@ -479,7 +479,7 @@ NOISE_AT   = (1, 2, 4)
 PHOTO_UA   = (0.0, 1.0, 2.5, 5.0, 7.5, 10.0)
 
 
-def small_signal_control() -> list[str]:
+def small_signal_control(noise: bool = True) -> list[str]:
     lines = []
     for index, photo in enumerate(PHOTO_UA):
         lines += [
@@ -489,6 +489,8 @@ def small_signal_control() -> list[str]:
             f"let ph_g{index} = cph(v(xs1.g))",
             f"echo lag_{index} $&ph_c{index} $&ph_g{index}",
         ]
+    if not noise:
+        return lines
     lines.append("alter vx dc = 10")
     for k in NOISE_AT:
         lines += [f"noise v(xs{k}.g) Iac dec 10 1k 10g", f"echo noise_{k} $&onoise_total"]
@@ -523,10 +525,10 @@ def transient_deck(settings: dict[str, str], gates: dict[str, list[float]]) -> s
     return "\n".join(lines)
 
 
-def small_signal_deck(settings: dict[str, str]) -> str:
+def small_signal_deck(settings: dict[str, str], noise: bool = True) -> str:
     lines = deck_head("viomonitor characterisation, tracking lag and sampling noise", settings)
     lines += operating_part() + ["Iac    iin 0 dc 0 ac 1", ""]
-    return "\n".join(lines + control(small_signal_control()))
+    return "\n".join(lines + control(small_signal_control(noise)))
 
 
 def echoed(log: Path, name: str, fields: int) -> list[float]:
@@ -543,7 +545,7 @@ def echoed(log: Path, name: str, fields: int) -> list[float]:
     raise CharacterisationError(f"{log}: no valid line {name} with {fields} values")
 
 
-def small_signal_parameters(folder: Path, operating: dict[str, np.ndarray]) -> dict:
+def small_signal_parameters(folder: Path, operating: dict[str, np.ndarray], noise: bool = True) -> dict:
     log = folder / "small_signal.log"
     omega = 2 * np.pi * PROBE_HZ
     lags = []
@@ -556,14 +558,7 @@ def small_signal_parameters(folder: Path, operating: dict[str, np.ndarray]) -> d
                 "tracking_tau_s": float(-np.tan(gate - conveyor) / omega),
             }
         )
-    x = operating["v-sweep"] * 1e-6
-    noise = {}
-    for k in NOISE_AT:
-        held = operating["i(vc)"] if k == 1 else IB + x
-        gm = float(np.interp(IB + 10e-6, held[1:], np.diff(held) / np.diff(operating[f"v(xs{k}.g)"])))
-        (gate_noise,) = echoed(log, f"noise_{k}", 1)
-        noise["first" if k == 1 else slice_kind(k)] = gm * gate_noise
-    return {
+    figures = {
         "conveyor_lag": {
             "photo_a": [lag["photo_a"] for lag in lags],
             "tau_s": [lag["conveyor_tau_s"] for lag in lags],
@@ -572,8 +567,17 @@ def small_signal_parameters(folder: Path, operating: dict[str, np.ndarray]) -> d
             "held_a": [IB + 2 * lag["photo_a"] for lag in lags],
             "tau_s": [lag["tracking_tau_s"] for lag in lags],
         },
-        "sampling_noise_a": noise,
     }
+    if not noise:
+        return figures
+    x = operating["v-sweep"] * 1e-6
+    sampled = {}
+    for k in NOISE_AT:
+        held = operating["i(vc)"] if k == 1 else IB + x
+        gm = float(np.interp(IB + 10e-6, held[1:], np.diff(held) / np.diff(operating[f"v(xs{k}.g)"])))
+        (gate_noise,) = echoed(log, f"noise_{k}", 1)
+        sampled["first" if k == 1 else slice_kind(k)] = gm * gate_noise
+    return figures | {"sampling_noise_a": sampled}
 
 
 def slice_kind(k: int) -> str:

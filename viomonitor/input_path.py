@@ -184,8 +184,8 @@ def characterisation(settings: dict[str, str], folder: Path) -> tuple[dict, floa
     seconds = run_deck("operating", operating_deck(settings), folder)
     operating = read_table(folder / "operating.txt", operating_vectors())
     parameters = {"corner": settings["SIGNOFF_CORNER"]} | operating_parameters(operating)
-    seconds += run_deck("small_signal", small_signal_deck(settings), folder)
-    parameters |= small_signal_parameters(folder, operating)
+    seconds += run_deck("small_signal", small_signal_deck(settings, noise=False), folder)
+    parameters |= small_signal_parameters(folder, operating, noise=False)
     (folder / "input_path_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters, seconds
 
