@@ -1332,6 +1332,113 @@ long reference device's drain on its own gate, well below one, and
 bias_settling shows the lines settling within 0.05% at every corner and
 crossing, but no row yet shows its stability on its own.
 
+2.18 Input path on two coherent records
+---------------------------------------
+
+The input_path bench checks the model's lags on transistors (R34). It
+simulates the bias, the source array, the conveyor with the photodiode model
+(2 pF and 1 GOhm), S/H 1 with slice 1's stage and comparator, and slice 2's
+S/H as the load of the transfer, with the phases of the sequencer from phase
+drivers and reltol 1e-5. S/H 1 is fed from its own supply, whose current
+while holding is the held current. Two records at -1 dBFS of 10 uA are run,
+7 cycles and 1 cycle in 16 samples, each after one lead conversion. Their
+16-point DFTs give the second and third harmonics at bins 2 and 5 and at
+bins 2 and 3. Both records take the same 16 phases of the sine in another
+order, so once the 7-cycle record is sorted by phase, a static curve gives
+both the same samples. The difference of the two sorted records is therefore
+the lag's share, and the turn of its fundamental gives the mean lag. The
+model's own records come from the characterisation's operating and
+small-signal decks at the same corner, run by the same command, with S/H 1's
+held current taken as the model computes it.
+
+The held current steps when the transfer starts in tick 2, by +6.5 nA and
+-4.3 nA in two conversions of the first tt run with different codes. It is
+therefore read over ticks 3 to 8, the part of the hold that slice 2's S/H
+samples.
+
+The figures are listed below (``signoff sim input_path`` at each corner,
+commit 51db228, schematic for the transistors and model for the model). The
+project row input_path_harmonics holds the larger harmonic at 7 cycles to
+-54 dBc and is met at every corner.
+
+========================================  ==========  ==========  ==========
+Figure                                    tt          ss_cold     ff_hot
+========================================  ==========  ==========  ==========
+second harmonic, 7 cycles, transistors    -61.04 dBc  -59.80 dBc  -60.41 dBc
+third harmonic, 7 cycles, transistors     -58.77 dBc  -59.02 dBc  -58.36 dBc
+second harmonic, 1 cycle, transistors     -65.04 dBc  -67.61 dBc  -61.56 dBc
+third harmonic, 1 cycle, transistors      -73.95 dBc  -74.56 dBc  -77.54 dBc
+lag's second harmonic, transistors        -64.73 dBc  -62.26 dBc  -68.78 dBc
+lag's third harmonic, transistors         -60.45 dBc  -60.61 dBc  -59.26 dBc
+second harmonic, 7 cycles, model          -63.49 dBc  -61.12 dBc  -65.46 dBc
+third harmonic, 7 cycles, model           -58.18 dBc  -58.37 dBc  -57.92 dBc
+second harmonic, 1 cycle, model           -77.15 dBc  -76.19 dBc  -71.92 dBc
+third harmonic, 1 cycle, model            -74.98 dBc  -75.19 dBc  -74.46 dBc
+lag's second harmonic, model              -65.02 dBc  -62.53 dBc  -68.51 dBc
+lag's third harmonic, model               -59.48 dBc  -59.69 dBc  -59.23 dBc
+mean lag, transistors                     34.00 ns    29.75 ns    36.72 ns
+mean lag, model                           34.36 ns    30.55 ns    36.93 ns
+sample -1 against sample 15               0.16 nA     0.34 nA     0.72 nA
+========================================  ==========  ==========  ==========
+
+The larger harmonic at 7 cycles is the third at every corner, and it is
+mostly the lag's. The conveyor's lag is lowest near mid-scale (30.1 ns at
+5 uA against 32.0 and 32.1 ns at 0 and 10 uA at tt), and a lag with that
+curvature delays both ends of the sine more than its middle, which makes a
+third harmonic that grows with frequency. The model puts the lag's harmonics
+within 1.0 dB of the transistors' at every corner. Its mean lag is 0.21 to
+0.79 ns longer. S/H 1's gate switch passes a Vgs of 0.4 V 0.38, 0.43 and
+0.34 ns after the end of tick 15 at tt, ss_cold and ff_hot (scratch copies
+of the bench's deck at commit 51db228, schematic), and the model samples at
+the end of tick 15 itself. Counted in, the two lags agree within 0.02 ns at
+tt, 0.36 ns at ss_cold and 0.13 ns at ff_hot.
+
+The model carries no static second harmonic beyond the conveyor's DC curve.
+At 1 cycle the transistors' second harmonic stands 8.6 to 12.1 dB above the
+model's, so the model's second harmonic at 7 cycles reads 1.3 to 5.1 dB low.
+Its source was not isolated. A scratch probe of the current entering S/H 1
+just before sampling could not separate the memory's current from the
+gate's charging current. The margin to the row is smallest at ff_hot, at
+4.4 dB. The third harmonic follows the curvature of the summed lag, which
+the size of XCF trades against the sampled noise (section 2.14).
+
+The samples from 0 to 15 are taken in the second to seventeenth conversions.
+Sample -1 is taken in the first, which starts in tick 8 from written-down
+held gates and charged bootstrap capacitors. It differs from sample 15,
+taken at the same phase, by at most 0.72 nA, so one lead conversion is
+enough. In a run with two lead conversions, the first sample after the start
+already lay within 0.03 nA of the sample 16 later at tt.
+
+The bench exceeds its allowance of 2 minutes on one idle core. The tt run at
+commit 51db228 took 169 s of wall time, 121 s for both records and 47 s for
+the characterisation's decks. The machine was shared during the run, with a
+load average of about 3.5 on 8 cores, so the idle figure is lower but was not
+measured. The first form of the deck took 334 s (263 s and 71 s). The
+attempts are listed below, each on one record of 7 cycles at tt (scratch
+copies, schematic).
+
+==================================================  ===========  ====================================
+Change                                              Time points  Effect
+==================================================  ===========  ====================================
+first form, 1 ns largest step, default solver       36,135       reference
+KLU and 10 ns largest step                          21,085       kept, held currents within 0.49 nA
+                                                                 and harmonics within 0.015 dB
+and 0.5 ns phase edges                              21,200       not kept, held currents moved
+                                                                 5.6 nA
+and method = gear                                   28,511       not kept, slower
+and itl4 = 40                                       21,085       not kept, no change
+one lead conversion from tick 8 instead of two      about 8%     kept, 17.05 us simulated
+                                                    fewer        instead of 18.6 us
+characterisation without its noise runs             6 s less     kept
+==================================================  ===========  ====================================
+
+Nearly every remaining time point lies in the first 5 ns after a phase edge,
+where the phase drivers, the bootstraps and the latch switch, about 200
+points an edge at reltol 1e-5. The time therefore follows the 34 us of the
+two records and their five edges a conversion. A shorter run would need
+fewer edges or a smaller circuit, and the characterisation's decks, which
+simulate all seven slices, take a quarter of it.
+
 3 Tools
 =======
 
