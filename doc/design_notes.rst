@@ -1357,7 +1357,7 @@ gain read -49.9, -48.6 and -51.1 dB at 1 kHz with a phase of 180 degrees
 feedthrough raises it. With the magnitude below one at every frequency the
 loop cannot oscillate or latch, whatever its phase.
 
-2.18 Input path on two coherent records
+2.19 Input path on two coherent records
 ---------------------------------------
 
 The input_path bench checks the model's lags on transistors (R34). It
