@@ -94,18 +94,19 @@ XPRC   pre   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.
 XPRS   iref  pdb  pre  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcp line
-* XPC1, XPN, XPNM and XRU are units of the array's small class, which
-* carries the diode's density. With w=8 l=2 they ran 15 to 18% high, which
-* lifted vcn by 67 mV at ff_hot and took the doubling gain there to 1.9936.
-* A unit in series with a narrow cascode replica puts vcp 40 to 160 mV above
-* VSS. At ss_cold the copies' units then keep about 50 mV above Vdsat, with
-* XNC in triode, which only lowers the replica's current.
-XPC1   pc    vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
-XPC2   vcp   vcp  pc   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A narrow diode from VDDA into an iref sink. At ss_cold vcp rests on the
+* sink's triode drop at 16 mV, the middle of a 19 mV window between the array
+* units' saturation edge and that of XPAC in the clamp state at x = 0. The
+* former replica, an array unit in series with a w=0.42 l=1 diode, left the
+* unit in triode at 4.3 uA and vcp at 38 mV, with the units 37 mV above Vdsat.
+XPC2   vcp   vcp  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC    vcp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * vcn line
-* Narrow diode puts the lvt cascode sources near 0.46 V
+* XPN, XPNM and XRU are units of the array's small class, which carries the
+* diode's density. With w=8 l=2 they ran 15 to 18% high, which lifted vcn by
+* 67 mV at ff_hot and took the doubling gain there to 1.9936. The narrow
+* diode puts the lvt cascode sources near 0.46 V.
 XPN    vcn   vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=36.6 l=9.2 ad=10.61 as=10.61 pd=73.78 ps=73.78
 XNN    vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
