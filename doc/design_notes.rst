@@ -1332,6 +1332,143 @@ long reference device's drain on its own gate, well below one, and
 bias_settling shows the lines settling within 0.05% at every corner and
 crossing, but no row yet shows its stability on its own.
 
+2.18 Cascode gate line at the corners
+------------------------------------
+
+slice_saturation listed 49 devices at ss_cold, the A and R array units of
+slices 1 and 4 at 36.7 to 46 mV above Vdsat. A copy of the ss_cold run with
+the vcp replica's nodes saved (scratch, commit 0c5d05f, schematic) showed
+that the replica never regulated. Its unit XPC1 carried 4.3 uA with 53 mV
+across it, because the w=0.42 l=1 diode XPC2 above the sink needed 1.53 V,
+and the sink XNC sat in triode with 38 mV across it. vcp was therefore the
+triode drop of XNC at whatever current the squeezed unit passed, 38.5 mV at
+ss_cold, 88 mV at tt and 164 mV at ff_hot, and no device followed the
+units' saturation edge. The same holds at every corner, since XNC is in
+triode at all three.
+
+At ss_cold the room is small from both sides. An array unit keeps
+VDDA - vcp - Vsg(XPAC) - Vdsat above its edge, and XPAC in the clamp state
+at x = 0 keeps vcp + Vsg(XPAC) - res - Vdsat(XPAC), where res sits 118 mV
+above the dump because the clamp's transmission gate is weak at 1.1 V and
+1.62 V. The two margins were 36.7 and 84.1 mV, so only about 21 mV is left
+once each keeps 50 mV, and vcp must sit between VSS and about 22 mV there.
+At ff_hot the binding device is the transfer pedestal's cascode XPIR in
+the transfer state, which needs vcp above about 87 mV.
+
+vcp now comes from a narrow diode XPC2 (w=0.42 l=2.5) from VDDA into XNC,
+and the replica unit is removed. The table lists vcp, read in an operating
+point of the bias with a slice-1 and a slice-4 stage in the clamp state
+(scratch), and the listing (``signoff sim slice_op``, schematic, before at
+commit 0c5d05f and after at commit db88171).
+
+=======  ============  ============  =========================  =========================
+Corner   vcp before    vcp after     Devices, smallest margin   Devices, smallest margin
+                                     before                     after
+=======  ============  ============  =========================  =========================
+tt       88.1 mV       46.4 mV         0, 116.1 mV                0, 91.5 mV
+ss_cold  38.5 mV       19.9 mV         49, 36.7 mV                0, 51.9 mV
+ff_hot   164.3 mV      88.8 mV         0, 52.3 mV                 0, 51.9 mV
+=======  ============  ============  =========================  =========================
+
+Both new margins of 51.9 mV are set by vcp, the A units of slice 4 at
+ss_cold and XPIR of slice 1 at ff_hot, so the row is met with less than
+2 mV to spare at either end. A diode of l=3 gave 54.7 mV at ss_cold and 3
+devices at ff_hot (XPIR at 38.1 mV). The rows that share the line were run
+again at commit db88171 (signoff sim, schematic).
+
+==================================  ==========  ==========  ==========
+Row                                 tt          ss_cold     ff_hot
+==================================  ==========  ==========  ==========
+bias_settling                       0.0026%     0.0138%     0.0092%
+bias_copies                         0.037%      0.141%      0.245%
+stage_swing                         131.4 mV    52.1 mV     127.0 mV
+stage_kick                          2.2 uV      14.2 uV     4.0 uV
+comparator_resolution               0           0           0
+comparator_resolution_low_supply    0           0           0
+doubling_gain                       1.9996      1.9983      1.9984
+==================================  ==========  ==========  ==========
+
+The whole converter was run at ff_hot, where vcp moved most (signoff sim,
+schematic, commit db88171, after ``make all``): ``wake`` reads 8.41 us and
+``static`` 0 LSB. ``power`` reads 918.9 uA at tt (910.5 uA VDDA, 8.4 uA
+VDDD), against 921 uA before, because the replica unit is gone.
+
+The crossings do not follow. The same listing gives the figures below
+(``signoff sim`` on the crossings configuration, schematic, commits 0c5d05f
+and db88171; the fs and sf figures before the change come from scratch
+copies of the tt run with those corners' models).
+
+=====================  =========================  =========================
+Crossing               Devices, smallest margin   Devices, smallest margin
+                       before                     after
+=====================  =========================  =========================
+ss_hot                 9, -43.5 mV                9, -68.6 mV
+ff_hot_low_supply      9, -12.2 mV                9, -45.6 mV
+fs                     0, 67.1 mV                 7, 25.9 mV
+sf                     0, 111.9 mV                0, 112.2 mV
+=====================  =========================  =========================
+
+The lower vcp costs the PMOS cascodes (XPAC, XPIR, XPID, XPRD, XPRR) at
+every hot or fast-PMOS crossing, and fs, which passed before, now lists 7 of
+them. At ss_hot and ff_hot_low_supply the output cascode XOC of the
+clamp-state stage at 29.8 uA is listed as well, 34.3 and 43.3 mV above
+Vdsat, with or without the change.
+
+The window for vcp was estimated at each corner from the full listing of
+the old design, each margin moving about 0.8 mV for a millivolt of vcp
+(scratch copies of ``slice_op``). It is 0 to 22 mV at ss_cold, 87 to
+540 mV at ff_hot, 0 to 283 mV at tt, 82 to 333 mV at fs, 155 to 169 mV at
+ff_hot_low_supply and up to 234 mV at sf. At ss_hot there is none: the array
+units and the cascodes XPAC, XPIR and XPID together lack about 40 mV in
+both states, because slow PMOS devices at 85 C have more Vdsat and the
+dump at 50 uA and the matched S/H input at 30 uA sit near 1.08 V. The
+transfer state there is set by the next S/H, and the clamp state by the
+dump and the transmission gate. A vcp line alone cannot mend ss_hot.
+
+The other crossings need vcp to rise about nine times from ss_cold to
+ff_hot_low_supply at one supply, while a generator whose output rests on a
+triode sink at ss_cold rises only two to five times. Each of the following
+was tried in a scratch operating point of the bias and two stages at nine
+corners (the CI corners and six crossings) and not kept.
+
+* A second iref sink on the old replica, or a longer diode in it, lowered
+  vcp at every corner alike and left fs with XPAC 20 to 40 mV above its
+  edge.
+* A replica of XPAC on a copy of the dump and the transmission gate, with a
+  diode of the cascode's density on the same source node, had two operating
+  points. In the second, vcp rose to 0.5 to 0.9 V, the vbp diode's
+  cascodes cut off and vbp fell, because the replica is fed from vbp.
+* An lvt source follower from vbp gave vcp near 0 at every slow corner, its
+  threshold being too large against vbp's 0.22 to 0.38 V.
+* A PMOS follower from vbp with a narrow diode down to vcp behaved like the
+  first attempt.
+
+Every window above is met by vcp near 0.9 vbp - 0.18 V, or vbp - 0.215 V
+within about 5 mV, which a level shift of vbp that works down to a few
+millivolts would give. The next attempt should build that shift without
+loading vbp and without a sink on vcp that must stay saturated at ss_cold.
+
+2.19 Swing limiter at high supply and low temperature
+-----------------------------------------------------
+
+stage_swing read 204.8 mV at ff_cold (``signoff sim`` on the crossings
+configuration, schematic, commit 0c5d05f), all of it in the x = 0 case. The
+node was clamped at 0.977 V, with the dump at 0.970 V, and rose to
+1.182 V before XLP took the 20 uA. At tt it was clamped at 1.038 V and
+caught at 1.170 V (131.9 mV), and at ss_cold clamped at 1.121 V and caught
+near 1.17 V. The upper catch therefore sits near 1.17 to 1.18 V at every
+corner, while the clamped level moves with the dump and the clamp's drop.
+At ff_cold the replica dump dr was 0.937 V and the catch gate gps 0.160 V,
+so XLP needed 1.01 V of Vsg for 21 uA, against the 0.78 V at which XRP
+carries 0.77 uA. At -40 C the 20 uA of a w=16 l=0.15 device lie well above
+weak inversion, and the bulk at VDDA adds a body effect that grows with the
+supply, so the replica's weak-inversion ratio no longer sets the distance.
+The mend needs the catch at its 20 uA to stay near the replica's density,
+for example a wider XLP with a wider XRP at the same ratio, and it must keep
+the node conductance at ff_hot that comparator_resolution needs. It was not
+tried in the time, and the row stays listed with its figures of 204.8 mV at
+ff_cold, 199.7 mV at ss_cold_high_supply and 158.6 mV at sf.
+
 3 Tools
 =======
 

@@ -95,10 +95,12 @@ XPRS   iref  pdb  pre  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.
 
 * vcp line
 * A narrow diode from VDDA into an iref sink. At ss_cold vcp rests on the
-* sink's triode drop at 16 mV, the middle of a 19 mV window between the array
+* sink's triode drop at 20 mV, inside a window of about 22 mV between the array
 * units' saturation edge and that of XPAC in the clamp state at x = 0. The
 * former replica, an array unit in series with a w=0.42 l=1 diode, left the
 * unit in triode at 4.3 uA and vcp at 38 mV, with the units 37 mV above Vdsat.
+* l=2.5 leaves 51.9 mV on the units at ss_cold and on XPIR at ff_hot, and
+* l=3 left XPIR 38 mV at ff_hot.
 XPC2   vcp   vcp  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC    vcp   iref vss  vss  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
