@@ -1463,11 +1463,17 @@ so XLP needed 1.01 V of Vsg for 21 uA, against the 0.78 V at which XRP
 carries 0.77 uA. At -40 C the 20 uA of a w=16 l=0.15 device lie well above
 weak inversion, and the bulk at VDDA adds a body effect that grows with the
 supply, so the replica's weak-inversion ratio no longer sets the distance.
-The mend needs the catch at its 20 uA to stay near the replica's density,
-for example a wider XLP with a wider XRP at the same ratio, and it must keep
-the node conductance at ff_hot that comparator_resolution needs. It was not
-tried in the time, and the row stays listed with its figures of 204.8 mV at
-ff_cold, 199.7 mV at ss_cold_high_supply and 158.6 mV at sf.
+XLP and XRP were both doubled in width, which keeps their ratio and brings
+XLP's 20 uA nearer weak inversion, in scratch copies of the x = 0 case
+(ff_cold at commit 0c5d05f, tt at commit db88171). The rise fell only from
+204.8 to 199.2 mV at ff_cold and from 131.4 to 123.0 mV at tt, so the
+strong-inversion part is small, and most of the distance lies between the
+replica dump dr and the clamped level and in the body effect of the
+catch pair, whose bulk is VDDA. A catch whose replica follows the clamped
+level, with the clamp's drop, and whose pair sits in its own n-well is the
+next thing to try, and it must keep the node conductance at ff_hot that
+comparator_resolution needs. The row stays listed with its figures of
+204.8 mV at ff_cold, 199.7 mV at ss_cold_high_supply and 158.6 mV at sf.
 
 3 Tools
 =======
