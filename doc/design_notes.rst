@@ -1499,7 +1499,7 @@ wake-up (the vbp line) and the matched S/H's settling at ff_hot. The locked
 rows judge the 40 samples at tt, where they are met, and the corner results
 stand in signoff/pending as ``mismatch_corners``.
 
-2.18 Cascode gate line at the corners
+2.21 Cascode gate line at the corners
 ------------------------------------
 
 slice_saturation listed 49 devices at ss_cold, the A and R array units of
@@ -1615,7 +1615,7 @@ within about 5 mV, which a level shift of vbp that works down to a few
 millivolts would give. The next attempt should build that shift without
 loading vbp and without a sink on vcp that must stay saturated at ss_cold.
 
-2.19 Swing limiter at high supply and low temperature
+2.22 Swing limiter at high supply and low temperature
 -----------------------------------------------------
 
 stage_swing read 204.8 mV at ff_cold (``signoff sim`` on the crossings
@@ -1641,6 +1641,129 @@ level, with the clamp's drop, and whose pair sits in its own n-well is the
 next thing to try, and it must keep the node conductance at ff_hot that
 comparator_resolution needs. The row stays listed with its figures of
 204.8 mV at ff_cold, 199.7 mV at ss_cold_high_supply and 158.6 mV at sf.
+
+2.23 S/H power-down input and device stress, attempt not kept
+-------------------------------------------------------------
+
+A second rework of the S/H for sh_stress was simulated on commit 0c5d05f and
+not merged, because it took sh_tracking and wake out of their limits at
+ff_hot. It gave the S/H a power-down input, pd, wired from the fast output
+of the pd_analog phase driver through both slice cells and the converter. The gate
+switch and the dummy sit in an isolated p-well on g, the drain switch in its
+own p-well on the line, and the bootstrap's XBS and XPGH in a p-well on the
+bottom plate and XPDC in one on pdm. Every p-well sits in one deep n-well on
+VDDA. The bootstrap capacitors shrank from 7 x 7 um to 3, 3.4 and 2.8 um
+(gate switch, drain switch, dummy), which gives 1.26 to 1.29 V of boost at tt
+and ff_hot, and every PMOS of the bootstrap and XSH, XIP became l=0.18.
+
+The dummy was enabled by a latch that pd clears and the first track sets,
+so it stays off through power-down and until the S/H has tracked once. Gating
+it with pd alone was not enough. The bench releases pd 50 ns before the first
+track, and in that hold the dummy turned on with its gate on the line above a
+held gate at VSS.
+
+Four faults were met on the way. Each is listed with its cause and fix.
+
+* The kit's pw2dn and ps2dn diodes at the drawn well areas stopped the
+  transient at the first track with a time step of 1.25e-22 s, at every
+  corner tried. Their series resistance, 900e-12 Ohm over an area given in
+  square micrometres, is some 50 pOhm. The same deck ran with plain
+  capacitors of 4 fF in their place, and with the diodes at 0.01 um2.
+  The p-well junctions were therefore estimated loads to VDDA (6 fF on g and
+  on the line, 5 fF on the bottom plate, 4 fF on pdm), like the wire loads,
+  and their leakage was not simulated.
+* The drain switch's p-well was first put on g, the lowest of its nodes.
+  Its dn junction then coupled the hold step of dn to VDDA into the held
+  gate, and the doubling gain fell to 1.9596 at ss_cold (signoff sim
+  ``gain``, schematic, scratch). On the line it gives 1.9944.
+* The NOR gates of the latch first had drn on the upper PMOS of each stack.
+  Its edge lifted the floating stack node 0.3 V above VDDA, 2.30 V against
+  qb at ff_hot and 2.12 V at tt. drn now drives the lower PMOS, the upper
+  one is w=0.84 and the stack node has a 2 um2 diffusion.
+* At the start of each track the boosted gates lifted dn to 2.00 V at tt
+  while XSH let go. A 3 x 3 um MIM capacitor from dn to VDDA holds it.
+
+The figures before and after are from ``signoff sim`` (schematic). After is
+commit 37039b5. Before is commit 0c5d05f at tt and ff_hot for sh_tracking and
+sh_stress. The other before figures are those of section 2.13 (commit
+b2a3b7e), except the doubling gain at ss_cold, 1.9976 in the CI run at commit
+278892b. ss_cold was not rerun before the change.
+
+=======================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                   tt before   tt after    ss_cold     ss_cold     ff_hot      ff_hot
+                                                 before      after       before      after
+=======================  ==========  ==========  ==========  ==========  ==========  ==========
+sh_tracking              0.0481%     0.0452%     0.011%      0.0113%     0.0966%     0.2013%
+small S/H fall           0.0108%     0.0083%     0.005%      0.0037%     0.0966%     0.1446%
+matched S/H fall         0.0481%     0.0452%     0.011%      0.0047%     0.0961%     0.2013%
+sh_stress                2.682 V     1.977 V     2.65 V      1.810 V     2.806 V     2.145 V
+doubling_gain            1.9981      1.9981      1.9976      1.9944      1.9964      1.9971
+=======================  ==========  ==========  ==========  ==========  ==========  ==========
+
+sh_stress is met at tt and ss_cold. At ff_hot VDDA is 1.98 V, so every
+device with one terminal at each rail already sits at the limit, and any
+edge that takes a node past a rail adds to it. All 114 devices listed over
+1.98 V at ff_hot are of that kind. The worst are the dummy enable and the
+latch (dmy and qb reach 2.14 V as the dummy's bootstrap switches), and on the
+earlier cut pdm and the pulled-down switch gates went 0.15 V below VSS as the
+off input fell, while the phase drivers' outputs went 20 to 80 mV past the
+rails. Meeting the row at ff_hot needs every node of the S/H to stay within
+the rails on every edge, which no static CMOS gate does, or a limit above
+the supply for edges.
+
+sh_tracking is met at tt and ss_cold, but fails at ff_hot at 0.201%, against
+0.0966% before. The small S/H's fall reads 0.145% and the matched S/H's
+0.201%. Each attempt was a scratch copy of the ff_hot run on the earlier cut
+with the drain switch on g, which read 0.148% (matched fall), and each
+changed one thing:
+
+=================================================  ===============
+Change                                             matched fall
+=================================================  ===============
+none (earlier cut)                                 0.148%
+bootstrap PMOS back to l=0.15                      0.151%
+XSH back to l=0.15                                 0.147%
+switch bulks back to VSS                           0.144%
+bootstrap capacitors back to 7 x 7 um              0.115%
+gate switch and dummy twice as wide (matched)      0.203%
+the same with larger bootstrap capacitors          0.167%
+=================================================  ===============
+
+On the final cut, removing the dn capacitor left 0.201%. The fall depends
+on the boost and on the gate switch's charge, not on the PMOS leakage, so
+the history of the opening, not settling alone, takes the error past the
+limit. A larger boost helps the fall but adds to the first-track stress.
+The S/H netlist was therefore not merged. The next step is a gate switch opening that does not depend on the boost or the
+track length at ff_hot.
+
+The other rows were run on commit fb919e4, which differs from 37039b5 in
+comments only (``signoff sim``, schematic), and compare with the figures
+before as follows.
+
+=======================  ==========  ==========  ==========================================
+Row                      Corner      Figure      Before
+=======================  ==========  ==========  ==========================================
+static_codes             tt          0 LSB       0 LSB, not rerun here
+powerdown_budget         ff_hot      0.144 uA    0.31 uA, not rerun here
+powerdown_budget         ss_cold     0.403 uA    not rerun
+wake_time                ss_cold     8.4068 us   not rerun
+wake_time                ff_hot      no figure   8.4068 us (commit 0c5d05f, rerun here)
+=======================  ==========  ==========  ==========================================
+
+Wake at ff_hot reads 118 for ideal 120 in all three valid codes from
+9.4069 us on, so the bench gives no wake time. The same bench on commit
+0c5d05f reads 120 there. The S/H's error at ff_hot, which sh_tracking shows,
+reaches the codes, so wake at ff_hot stays open with sh_tracking.
+``slice_op`` and ``stage_swing`` instantiate the S/H and still need the new
+port, tied low. With it tied low in a local copy of ``slice_op``,
+slice_saturation lists 0 devices at tt with a smallest margin of 117.8 mV
+(117.7 mV in section 2.13), and ``comparator`` gives 0 wrong decisions at tt
+at both supplies (commit fb919e4). ss_cold and ff_hot were not run.
+
+At the ss_hot crossing (ss, 85 C, 1.62 V) sh_tracking reads 0.110%, the
+matched S/H's fall, against 0.1227% on the older netlist, and sh_stress reads
+1.795 V (``signoff sim`` on the crossings configuration, schematic, commit
+5a22182).
 
 3 Tools
 =======
