@@ -18,7 +18,9 @@ the same plan. R19 to R24 come from a reading of the plan for the remaining
 work, after the first cut had been run with the kit's mismatch on, and the
 reader checked three of them with short operating-point runs. R25 and R26
 were found by running benches at more corners than their rows named, and R27
-to R35 by reading the landed converter's figures and logs. No requirement was
+to R35 by reading the landed converter's figures and logs. R36 to R38 were
+found by the step bench, the mismatch samples at the corners and the S/H
+reworks, and R36 corrects a case that had been listed as holding. No requirement was
 eased for any fix.
 
 2 Findings
@@ -75,7 +77,7 @@ whether that run exists in the project today.
      - high
      - Rebudget with the correct weights, matched slice in positions 2 and 3.
      - model rows over 40 samples
-     - not yet built
+     - built, dnl_high, dnl_low and missing_codes met over 40 samples at tt
    * - R6
      - A lit photodiode in power-down draws up to 10 uA from VDDA through the
        common gate.
@@ -115,13 +117,14 @@ whether that run exists in the project today.
      - medium
      - Small fast cell in slice 1 and a tracking term in the model.
      - sndr_nyquist, S/H tracking bench
-     - S/H tracking bench built, model not yet
+     - built, the model's tracking term taken from small-signal runs at six
+       photocurrents
    * - R12
      - PMOS sources match poorly and need 2,000 to 3,500 um2 each for 0.07%.
      - high
      - Weighted array with strong line diodes, shared reference devices.
      - source-array mismatch characterisation, model DNL rows
-     - not yet built
+     - built, source_unit listed (0.125% at tt, 0.198% at ss_cold)
    * - R13
      - With the common gate carrying only the photocurrent, the margin falls to
        about 24 degrees near 0.5 uA with 4 pF while 0 and 10 uA pass.
@@ -161,14 +164,14 @@ whether that run exists in the project today.
      - Units sized for DNL and settling together, settling factor from steps in
        both directions, a step bench.
      - sndr_nyquist, step
-     - not yet built, step and model listed as pending
+     - built, the project row step met at every corner
    * - R18
      - The model left the pedestal error shared by compare and transfer out of
        the decision, a false 0.16 LSB of mid-scale DNL.
      - medium
      - The node current u_k enters both the decision and the transfer.
      - a model test with one mirror error and zero mid-scale DNL
-     - not yet built, model listed as pending with this rule
+     - built (tests/test_model.py)
    * - R19
      - The first cut's PMOS units (w=8 l=2) vary by 0.8 to 1.1% and its NMOS
        mirror units (w=4 l=4) by 0.6% at 10 uA, so the mid-scale DNL is about
@@ -215,7 +218,9 @@ whether that run exists in the project today.
      - Circuit faults aim at blocks that stay schematic, each mirror unit has
        its own gate contact.
      - faults in every CI run
-     - not yet built, the four faults are listed as pending
+     - built for the conveyor's compensation, the matched output units and
+       the sequencer's even decision; the layout fault waits for the drawn
+       slice
    * - R24
      - 73 to 200 pF on vbp take about 6.4 us to slew and settle at ss_cold
        with the first cut's 20 uA diode and 40 uA boost.
@@ -253,8 +258,7 @@ whether that run exists in the project today.
        MIM capacitor on the conveyor's output narrows S/H 1's noise band and
        flattens the summed lag (design notes, section 2.14).
      - sndr_nyquist and the project row sndr_margin (41 dB), every corner
-     - built, 41.47 to 41.63 dB in scratch runs; the input_path bench is not
-       built
+     - built, sndr_margin met at every corner
    * - R28
      - The full scale was off by -0.6%, +0.5% and -1.2% at tt, ss_cold and
        ff_hot.
@@ -285,7 +289,8 @@ whether that run exists in the project today.
      - make mismatch-corners runs them at ss_cold and ff_hot with each
        sample's own transients.
      - make mismatch-corners, outside CI
-     - target built, not yet run
+     - run at commit 0c5d05f, 16 of 40 samples outside 0.75 LSB at ss_cold
+       and 12 at ff_hot, listed (R37)
    * - R32
      - The bench's 10 MOhm IREF source adds 0.7 to 1.2% to the reference.
      - high
@@ -306,7 +311,7 @@ whether that run exists in the project today.
      - medium
      - Two 16-sample records and their harmonics' difference.
      - input_path at every corner
-     - not yet built
+     - built, the project row input_path_harmonics met at every corner
    * - R35
      - The run allowances broke the 120-minute stop on a 2-core machine.
      - medium
@@ -314,6 +319,36 @@ whether that run exists in the project today.
        logic run, and .ci/run prints the sum of all runs in core-minutes.
      - .ci/run's bench times
      - built
+   * - R36
+     - An input of twice full scale (20 uA) reads 58 at every corner: slice
+       1's residue node sits railed through reset and compare, and its
+       comparator latches 0.
+     - medium
+     - None yet. The specification's range ends at 10 uA and the next
+       conversion reads right, but a saturated monitor photodiode must not
+       read as mid-scale.
+     - step bench (20 uA to mid-scale)
+     - listed as overrange
+   * - R37
+     - The budget of section 6 was made with tt sigmas. At ss_cold the PMOS
+       units and the matched mirrors run at a smaller overdrive, the source
+       unit's sigma reaches 0.198% and the mirror ratios' 0.18%, and 16 of
+       40 samples leave the DNL limit, 8 with missing codes.
+     - high
+     - None yet. About twice the array's and the matched mirrors' area is
+       needed, against the wake-up and the matched S/H's settling.
+     - make mismatch-corners
+     - listed as mismatch_corners
+   * - R38
+     - At ff_hot VDDA is 1.98 V, so every rail-to-rail node of the S/H that
+       an edge takes a few mV past a rail exceeds the 1.98 V rating of
+       sh_stress, whatever the bootstrap.
+     - medium
+     - None yet. Two reworks met the row at tt and ss_cold only, and the
+       second broke sh_tracking and wake at ff_hot (design notes, sections
+       2.16 and 2.23).
+     - sh_stress
+     - listed
 
 
 3 Cases that held
@@ -321,7 +356,6 @@ whether that run exists in the project today.
 
 Current bookkeeping at zero, mid-scale and full-scale input gives codes 0, 64
 and 127. The 16-tick schedule has no overlaps. S/H charge injection and kT/C
-noise stay within budget, an input above full scale holds the code at 127, a
-PD toggled mid-conversion restarts the full settling count, and supplies at
-opposite ends keep the 0.36 V between the analog and digital domains well
-below a threshold. These were worked by hand and not simulated.
+noise stay within budget, a PD toggled mid-conversion restarts the full
+settling count, and supplies at opposite ends keep the 0.36 V between the
+analog and digital domains well below a threshold. These were worked by hand and not simulated.
