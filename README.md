@@ -31,55 +31,57 @@ The rows are judged at the corners below, and VDDA and VDDD are set to the same 
 | ss_cold | ss      | 1.62 V | -40 C       | high                     |
 | ff_hot  | ff      | 1.98 V | 85 C        | low                      |
 
-The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit 278892b, in a fresh clone by .ci/run, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic. Codes are judged against the current that enters IREF, read by a 0 V source at the pin, which sits at 0.729 V at tt, 0.768 V at ss_cold and 0.697 V at ff_hot (static) and takes 10.107, 10.085 and 10.128 uA from the bench's 10 uA source with 10 MOhm.
+The table below holds one row for each locked row of the specification. Each figure comes from one `signoff run signoff/viomonitor.toml` at commit 9c9fd81, in a fresh clone by .ci/run, and the worst value over the row's corners comes first. Rows that are not met stand in signoff/pending with their reasons. The source column says whether the figure comes from the schematic, the extracted layout, the model or the logic. Codes are judged against the current that enters IREF, read by a 0 V source at the pin, which sits at 0.729 V at tt, 0.768 V at ss_cold and 0.697 V at ff_hot (static) and takes 10.107, 10.085 and 10.128 uA from the bench's 10 uA source with 10 MOhm.
 
-| Row                | Limit             | Corners                        | Bench         | Source                             | Figure                                                   |
-|--------------------|-------------------|--------------------------------|---------------|------------------------------------|----------------------------------------------------------|
-| convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic                          | 0 LSB at tt, every code centre exact, met                |
-| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic                          | 0 LSB at every corner, met                               |
-| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | schematic until the slice is drawn | 1.99758 at ss_cold, 1.99836 at ff_hot, 1.99957 at tt, met |
-| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic                          | 8.41 us at every corner, met                             |
-| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic                          | 8.41 us at every corner, missed                          |
-| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic                          | 0.40 uA at ss_cold, 0.31 at ff_hot, 0.081 at tt, met     |
-| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic                          | 921.2 uA at tt, met                                      |
-| conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic                          | 60.4 deg at ff_hot with 4 pF, met                        |
-| dnl_high           | ≤ 0.75 LSB        | tt, 40 seeds                   | model         | model                              | 0.446 LSB worst of 40 samples, met                       |
-| dnl_low            | ≥ -0.75 LSB       | tt, 40 seeds                   | model         | model                              | -0.308 LSB worst of 40 samples, met                      |
-| missing_codes      | 0                 | tt, 40 seeds                   | model         | model                              | 0 in every sample, met                                   |
-| sndr_nyquist       | ≥ 40 dB           | every corner                   | model         | model                              | 41.45 dB at ss_cold, 41.56 at ff_hot, 41.64 at tt, met   |
-| model_agreement    | ≤ 1 LSB           | every corner                   | agreement     | model against schematic            | not yet run                                              |
-| sequencer_checks   | ≥ 100             | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
-| sequencer_failures | 0                 | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
-| sequencer_reset    | 0 unknown outputs | one run                        | sequencer     | logic, RTL in Icarus               | not yet run                                              |
-| setup_slack_slow   | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
-| hold_slack_slow    | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
-| setup_slack_fast   | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
-| hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | not yet run                                              |
-| route_violations   | 0                 | one run                        | flow          | logic, routed netlist              | not yet run                                              |
+| Row                | Limit             | Corners                        | Bench         | Source                             | Figure                                                    |
+|--------------------|-------------------|--------------------------------|---------------|------------------------------------|-----------------------------------------------------------|
+| convert_typical    | ≤ 1 LSB           | tt                             | static        | schematic                          | 0 LSB at tt, every code centre exact, met                 |
+| static_codes       | ≤ 1 LSB           | every corner                   | static        | schematic                          | 0 LSB at every corner, met                                |
+| doubling_gain      | 1.994 to 2.006    | every corner                   | gain          | schematic until the slice is drawn | 1.99834 at ss_cold, 1.99835 at ff_hot, 1.99959 at tt, met |
+| wake_time          | ≤ 10 us           | every corner                   | wake          | schematic                          | 8.41 us at every corner, met                              |
+| wake_time_stretch  | ≤ 5 us (stretch)  | every corner                   | wake          | schematic                          | 8.41 us at every corner, missed                           |
+| powerdown_current  | ≤ 3 uA            | every corner                   | powerdown     | schematic                          | 0.39 uA at ss_cold, 0.31 at ff_hot, 0.080 at tt, met      |
+| supply_current     | ≤ 1000 uA         | tt                             | power         | schematic                          | 918.9 uA at tt (910.5 VDDA, 8.4 VDDD), met                |
+| conveyor_stability | ≥ 45 deg          | every corner, cpd 0.5 and 4 pF | conveyor_loop | schematic                          | 60.4 deg at ff_hot with 4 pF, met                         |
+| dnl_high           | ≤ 0.75 LSB        | tt, 40 seeds                   | model         | model                              | 0.405 LSB worst of 40 samples, met                        |
+| dnl_low            | ≥ -0.75 LSB       | tt, 40 seeds                   | model         | model                              | -0.319 LSB worst of 40 samples, met                       |
+| missing_codes      | 0                 | tt, 40 seeds                   | model         | model                              | 0 in every sample, met                                    |
+| sndr_nyquist       | ≥ 40 dB           | every corner                   | model         | model                              | 41.52 dB at ss_cold, 41.56 at ff_hot, 41.63 at tt, met    |
+| model_agreement    | ≤ 1 LSB           | every corner                   | agreement     | model against schematic            | not yet run                                               |
+| sequencer_checks   | ≥ 100             | one run                        | sequencer     | logic, RTL in Icarus               | 195,831 checks, met                                       |
+| sequencer_failures | 0                 | one run                        | sequencer     | logic, RTL in Icarus               | 0, met                                                    |
+| sequencer_reset    | 0 unknown outputs | one run                        | sequencer     | logic, RTL in Icarus               | 0, met                                                    |
+| setup_slack_slow   | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist              | 46.43 ns, met                                             |
+| hold_slack_slow    | ≥ 0 ns            | slow Liberty, 5% derate        | flow          | logic, routed netlist              | 0.843 ns, met                                             |
+| setup_slack_fast   | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | 48.79 ns, met                                             |
+| hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | 0.096 ns, met                                             |
+| route_violations   | 0                 | one run                        | flow          | logic, routed netlist              | 0 (routing DRC, antenna nets and pins), met               |
 
-The model takes the conveyor's lag as a function of photocurrent and its full scale from the IREF pin current of its own characterisation. Its nominal runs give a DNL within 0.09 and -0.29 LSB at every corner with no missing code. The 40 samples carry the operating points of their draws, and the dynamic terms (charge injection, decision error, settling) enter the nominal runs only.
+The model takes the conveyor's lag as a function of photocurrent and its full scale from the IREF pin current of its own characterisation. Its nominal runs give a DNL within 0.16 and -0.21 LSB at every corner with no missing code. The 40 samples carry the operating points of their draws, and the dynamic terms (charge injection, decision error, settling) enter the nominal runs only. Outside CI, `make mismatch-corners` ran the 40 samples at ss_cold and ff_hot with their own transients at commit 0c5d05f: 16 and 12 samples left the 0.75 LSB limit there, with missing codes in 8 and 3, because the budget was made with tt sigmas (design notes, section 2.20). That result stands in signoff/pending.
 
 The project adds its own rows for the blocks, listed below from the same run. Each unmet one stands in signoff/pending.
 
-| Row                              | Limit    | Corners               | Bench         | Source    | Figure                                                   |
-|----------------------------------|----------|-----------------------|---------------|-----------|----------------------------------------------------------|
-| sndr_margin                      | ≥ 41 dB  | every corner          | model         | model     | 41.45 dB at ss_cold, met                                 |
-| powerdown_budget                 | ≤ 1.5 uA | every corner          | powerdown     | schematic | 0.40 uA at ss_cold, met                                  |
-| step                             | ≤ 1 LSB  | every corner          | step          | schematic | 0 LSB at every corner, met (20 uA itself reads 58, listed) |
-| bias_copies                      | ≤ 0.3 %  | every corner          | bias_settling | schematic | 0.238% at ff_hot, 0.210 at ss_cold, 0.039 at tt, met     |
-| bias_settling                    | ≤ 0.05 % | every corner          | bias_settling | schematic | 0.018% at ss_cold, 0.0097 at ff_hot, 0.0025 at tt, met   |
-| sh_tracking                      | ≤ 0.1 %  | every corner          | sh_tracking   | schematic | 0.0966% at ff_hot, 0.048 at tt, 0.011 at ss_cold, met    |
-| sh_stress                        | ≤ 1.98 V | every corner          | sh_tracking   | schematic | 2.81 V at ff_hot, 2.68 at tt, 2.65 at ss_cold, unmet     |
-| comparator_resolution            | 0 wrong  | every corner          | comparator    | schematic | 0 wrong decisions of 12 at every corner, met             |
-| comparator_resolution_low_supply | 0 wrong  | every corner, 1.62 V  | comparator    | schematic | 0 wrong decisions of 12 at every corner, met             |
-| stage_swing                      | ≤ 135 mV | every corner          | stage_swing   | schematic | 131.9 mV at tt, 127.6 at ff_hot, 52.5 at ss_cold, met    |
-| stage_kick                       | ≤ 56 uV  | every corner          | stage_swing   | schematic | 20.6 uV at ss_cold, 2.8 at ff_hot, 0.9 at tt, met        |
-| slice_saturation                 | 0        | every corner          | slice_op      | schematic | 49 devices at ss_cold, 0 at tt and ff_hot, unmet         |
-| mirror_ratio_slice2              | ≤ 0.14 % | tt, sigma of 40 seeds | model         | schematic | 0.148%, unmet (0.127% on the netlist of commit a8900a7)  |
-| mirror_ratio_slice3              | ≤ 0.14 % | tt, sigma of 40 seeds | model         | schematic | 0.144%, unmet (0.115% on the netlist of commit a8900a7)  |
-| source_unit                      | ≤ 0.1 %  | tt, sigma of 40 seeds | model         | schematic | 0.125%, unmet                                            |
+| Row                              | Limit     | Corners               | Bench         | Source    | Figure                                                      |
+|----------------------------------|-----------|-----------------------|---------------|-----------|-------------------------------------------------------------|
+| sndr_margin                      | ≥ 41 dB   | every corner          | model         | model     | 41.52 dB at ss_cold, met                                    |
+| input_path_harmonics             | ≤ -54 dBc | every corner          | input_path    | schematic | -58.35 dBc at ff_hot, -58.76 at tt, -59.01 at ss_cold, met  |
+| powerdown_budget                 | ≤ 1.5 uA  | every corner          | powerdown     | schematic | 0.39 uA at ss_cold, met                                     |
+| step                             | ≤ 1 LSB   | every corner          | step          | schematic | 0 LSB at every corner, met (20 uA itself reads 42 or 58, listed) |
+| bias_loop_peaking                | ≤ 0.3 dB  | every corner          | bias_loop     | schematic | 0 dB at every corner, met                                   |
+| bias_copies                      | ≤ 0.3 %   | every corner          | bias_settling | schematic | 0.245% at ff_hot, 0.141 at ss_cold, 0.037 at tt, met        |
+| bias_settling                    | ≤ 0.05 %  | every corner          | bias_settling | schematic | 0.014% at ss_cold, 0.0092 at ff_hot, 0.0026 at tt, met      |
+| sh_tracking                      | ≤ 0.1 %   | every corner          | sh_tracking   | schematic | 0.0966% at ff_hot, 0.049 at tt, 0.011 at ss_cold, met       |
+| sh_stress                        | ≤ 1.98 V  | every corner          | sh_tracking   | schematic | 2.81 V at ff_hot, 2.68 at tt, 2.65 at ss_cold, unmet        |
+| comparator_resolution            | 0 wrong   | every corner          | comparator    | schematic | 0 wrong decisions of 12 at every corner, met                |
+| comparator_resolution_low_supply | 0 wrong   | every corner, 1.62 V  | comparator    | schematic | 0 wrong decisions of 12 at every corner, met                |
+| stage_swing                      | ≤ 135 mV  | every corner          | stage_swing   | schematic | 131.4 mV at tt, 127.0 at ff_hot, 52.1 at ss_cold, met       |
+| stage_kick                       | ≤ 56 uV   | every corner          | stage_swing   | schematic | 14.2 uV at ss_cold, 4.0 at ff_hot, 2.2 at tt, met           |
+| slice_saturation                 | 0         | every corner          | slice_op      | schematic | 0 devices at every corner, met                              |
+| mirror_ratio_slice2              | ≤ 0.14 %  | tt, sigma of 40 seeds | model         | schematic | 0.124%, met                                                 |
+| mirror_ratio_slice3              | ≤ 0.14 %  | tt, sigma of 40 seeds | model         | schematic | 0.135%, met                                                 |
+| source_unit                      | ≤ 0.1 %   | tt, sigma of 40 seeds | model         | schematic | 0.124%, unmet                                               |
 
-The planted circuit fault, the conveyor's compensation capacitor at a quarter of its area, is caught by conveyor_stability (23.8 deg at ff_hot with 4 pF). The run took 13 min 50 s of wall time on 8 cores, and its 90 bench runs 95.4 core-minutes in all, of which the 40 model samples with the three nominal runs take 23.3 minutes, the three static runs 16.8, the three step runs 8.1 and the power bench 5.5 in its two runs.
+Three planted faults are caught in the same run: the conveyor's compensation capacitor at a quarter of its area by conveyor_stability (23.7 deg at ff_hot with 4 pF), the matched slices' output units 3% short by sndr_nyquist (35.73 dB at tt), and D4 captured without inversion by the sequencer bench (22,800 failures). The run took 24 min 57 s of wall time on 8 cores with all 8 loaded, and its 101 bench runs 137.5 core-minutes of loaded wall time, counted after .ci/run stopped counting each fault's own log beside its runs. The 40 model samples with the three nominal runs take 29.1 of them, the three static runs 21.6, input_path 10.6, step 10.4, sh_tracking 10.3, stage_swing 9.2, the three faults 8.8 and the power bench 6.8 in its two runs. At the two-thirds of its idle work that a loaded core does (the viomonitor architecture, section 9), that is about 92 idle core-minutes.
 
 The stretch row is printed and gates nothing. The model takes its block parameters from simulations at the same corner. Its sampling noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
@@ -211,7 +213,7 @@ The locked rows name the first benches below, and the project's own rows add the
 | powerdown     | deck            | whole converter with PD high, 10 uA lit and IREF on, VDDA current averaged over 2 us            | in the configuration |
 | power         | command         | whole converter at full scale with the sequencer in d_cosim for VDDA, then the sequencer's Yosys netlist of sky130_fd_sc_hd cells alone on VDDD, loaded by phase drivers and fed the recorded decisions | in the configuration |
 | step          | deck and Python | whole converter, input stepped from full scale to zero and back and from 20 uA to mid-scale, the first code after each step judged against the IREF pin current | project row |
-| input_path    | deck            | bias, array, conveyor, S/H 1 and slice 1's stage on two 16-sample coherent records             | not yet written      |
+| input_path    | command         | bias, array, conveyor, S/H 1 and slice 1's stage on two 16-sample coherent records, harmonics of the held current beside the model's | project row |
 | conveyor_loop | deck            | conveyor with the photodiode model, loop broken at the regulating amplifier                     | in the configuration |
 | conveyor_dc   | deck            | conveyor gain, pedestal against a PMOS unit, supply current and power-down current, 10 uA lit   | signoff sim, no row  |
 | sh_tracking   | deck            | small and matched S/H with their stages, six ticks of tracking against a long track, both ways  | project row          |
