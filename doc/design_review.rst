@@ -55,7 +55,7 @@ whether that run exists in the project today.
      - NMOS memories and mirrors only, PMOS only as cascoded sources, residues
        alternate in polarity and even decisions are inverted.
      - static at ss_cold, slice operating-point listing
-     - slice_op a row, met at tt, listed at ss_cold and ff_hot
+     - built, slice_saturation met at every corner, listed at three crossings
    * - R3
      - A plain two-inverter comparator runs in weak inversion at ss_cold and
        needs about 0.3 uA for a clean decision.
@@ -63,7 +63,7 @@ whether that run exists in the project today.
      - MIM coupling, auto-zeroed inverters, clocked latch, clamped node during
        reset.
      - comparator bench at every corner
-     - built, comparator_resolution met at tt and ss_cold
+     - built, comparator_resolution met at every corner
    * - R4
      - Bias lines of 64 to 270 pF need 7 to 13 us to settle from the rails.
      - high
@@ -90,7 +90,7 @@ whether that run exists in the project today.
      - medium
      - Wake input at code 120.5 and every VALID code judged.
      - wake
-     - built, wake met at tt, no figure at ss_cold and ff_hot
+     - built, wake met at every corner (8.41 us)
    * - R8
      - The conveyor margin moves with photocurrent, 43 degrees at zero input
        against 61 at 10 uA.
@@ -140,23 +140,24 @@ whether that run exists in the project today.
      - Limited residue swing during compare, model references taken at the
        sampling instant.
      - stage swing bench, agreement
-     - stage swing limit built, stage_swing and stage_kick met at tt, no
-       figure at ss_cold, model not yet
+     - built, stage_swing and stage_kick met at every corner, the model's
+       references taken at the sampling instant; stage_swing listed at three
+       crossings
    * - R15
      - The S/H gate switch passes 3.4 pA at ss_cold (simulated), so the memory
        gate stops short.
      - high
      - Bootstrapped gate drive within 1.98 V.
      - S/H tracking bench at tt and ss_cold, static at every corner
-     - built, gain met at every corner, sh_tracking met at ss_cold and missed
-       at tt, device stress above 1.98 V listed
+     - built, gain and sh_tracking met at every corner, device stress above
+       1.98 V listed (R38)
    * - R16
      - An auto-zeroed CMOS inverter draws 25.7 nA at ss_cold (simulated), a
        55 ns time constant against a 62.5 ns tick.
      - high
      - Inverter current from PMOS sources on the bias lines.
      - comparator bench at tt and ss_cold
-     - built, comparator_resolution met at tt and ss_cold
+     - built, comparator_resolution met at every corner
    * - R17
      - A matched S/H falling from 30 to 10 uA ends 0.6 LSB high after 375 ns,
        so SNDR is near 39 dB.
@@ -182,8 +183,8 @@ whether that run exists in the project today.
      - model rows dnl_high, dnl_low and missing_codes over 40 samples, sigma
        rows mirror_ratio_slice2, mirror_ratio_slice3 and source_unit
      - built, dnl_high, dnl_low and missing_codes met over 40 samples at tt
-       (0.480 and -0.291 LSB, no missing code), both mirror-ratio rows met,
-       source_unit listed at 0.106%
+       (0.405 and -0.319 LSB, no missing code), both mirror-ratio rows met,
+       source_unit listed at 0.124%; at ss_cold see R37
    * - R20
      - Units of different geometry on one vbp line differ by 3 to 8% over the
        corners, an offset at every slice boundary, and the conveyor's pedestal
@@ -193,8 +194,7 @@ whether that run exists in the project today.
        smaller one whose class ratio is printed at each corner.
      - model bench at every corner, static at every corner
      - built, small units -0.08%, -0.43% and +0.09% against the big ones at
-       tt, ss_cold and ff_hot (model bench), static met at tt and ss_cold and
-       listed at ff_hot
+       tt, ss_cold and ff_hot (model bench), static met at every corner
    * - R21
      - Matched mirrors at 0.10% need 6.7 pF on the held gate, 84 to 112 ns of
        time constant, and leave the shared vcn cascodes without room.
@@ -202,7 +202,7 @@ whether that run exists in the project today.
      - Matched mirrors budgeted at 0.14% with their own cascode line vcnm.
      - dnl rows, sndr_nyquist, sh_tracking, slice_saturation
      - built with vcnm and w=8 l=14 units (design notes, section 2.11),
-       sndr_nyquist met at every corner, sh_tracking listed at tt
+       sndr_nyquist and sh_tracking met at every corner
    * - R22
      - The benches as planned cost about 310 loaded core-minutes against 240.
      - high
@@ -229,7 +229,7 @@ whether that run exists in the project today.
        boost count that covers iref's rise.
      - bias_settling and wake at every corner
      - built, bias_settling met at every corner, SETTLE_TICKS of 80, wake
-       8.41 us at tt and ss_cold and listed at ff_hot
+       8.41 us at every corner
    * - R25
      - The comparator makes 4 wrong decisions of 12 at ff_hot and at ff, 85 C
        and 1.62 V, while its row names tt and ss_cold only.
@@ -247,8 +247,8 @@ whether that run exists in the project today.
      - Every project row is judged at every corner, and the S/H benches start
        from a written-down state (design notes, section 2.13).
      - every project row at every corner
-     - built, no project row keeps a corners key; sh_tracking listed at
-       ff_hot
+     - built, no project row keeps a corners key; sh_tracking met at every
+       corner
    * - R27
      - The model held the conveyor's lag at its mean. Taken as measured (17.3
        to 22.8 ns over 0 to 10 uA at tt) it gave 39.76 to 39.86 dB against
