@@ -18,9 +18,10 @@ the same plan. R19 to R24 come from a reading of the plan for the remaining
 work, after the first cut had been run with the kit's mismatch on, and the
 reader checked three of them with short operating-point runs. R25 and R26
 were found by running benches at more corners than their rows named, and R27
-to R35 by reading the landed converter's figures and logs. R36 to R38 were
-found by the step bench, the mismatch samples at the corners and the S/H
-reworks, and R36 corrects a case that had been listed as holding. No requirement was
+to R35 by reading the landed converter's figures and logs. R36 to R39 were
+found by the step bench, the mismatch samples at the corners, the S/H
+reworks and the crossings, and R36 corrects a case that had been listed as
+holding. No requirement was
 eased for any fix.
 
 2 Findings
@@ -349,6 +350,16 @@ whether that run exists in the project today.
        2.16 and 2.23).
      - sh_stress
      - listed
+   * - R39
+     - The reworked bias's vcr replica closes a positive local loop through
+       the reference cascode and the sinks, and no row showed its stability.
+     - medium
+     - A small-signal bench of the bias on the array: no peaking of the pin
+       to copy response or of the vcr and vbp lines (design notes, section
+       2.18).
+     - the project row bias_loop_peaking at every corner and crossing
+     - built, 0 dB everywhere, loop gain -48.6 to -51.1 dB in a scratch
+       break
 
 
 3 Cases that held
