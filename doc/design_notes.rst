@@ -1347,8 +1347,9 @@ from 1 kHz to 1 GHz, and the row ``bias_loop_peaking`` holds the largest
 peaking of the three to 0.3 dB, the peaking of a second-order loop with
 60 degrees of phase margin. Every response falls monotonically from 1 kHz,
 so the figure is 0 dB at tt, ss_cold and ff_hot and at the eight crossings
-(signoff sim ``bias_loop``, schematic, commit 9cc99c6, and the CI run at commit 9c9fd81). The response's
-bandwidth is 337 to 359 kHz at the CI corners.
+(signoff sim ``bias_loop``, schematic, commit 9cc99c6, and the CI run at
+commit 9c9fd81). The response's bandwidth is 337 to 359 kHz at the CI
+corners.
 
 A scratch copy of the tt, ss_cold and ff_hot runs opened the loop at the
 reference cascode's gate, which is capacitive, with a series source. The loop
