@@ -81,7 +81,7 @@ The project adds its own rows for the blocks, listed below from the same run. Ea
 | mirror_ratio_slice3              | ≤ 0.14 %  | tt, sigma of 40 seeds | model         | schematic | 0.135%, met                                                 |
 | source_unit                      | ≤ 0.1 %   | tt, sigma of 40 seeds | model         | schematic | 0.124%, unmet                                               |
 
-Three planted faults are caught in the same run: the conveyor's compensation capacitor at a quarter of its area by conveyor_stability (23.7 deg at ff_hot with 4 pF), the matched slices' output units 3% short by sndr_nyquist (35.73 dB at tt), and D4 captured without inversion by the sequencer bench (22,800 failures). The run took 24 min 57 s of wall time on 8 cores with all 8 loaded, and its 101 bench runs 137.5 core-minutes of loaded wall time, counted after .ci/run stopped counting each fault's own log beside its runs. The 40 model samples with the three nominal runs take 29.1 of them, the three static runs 21.6, input_path 10.6, step 10.4, sh_tracking 10.3, stage_swing 9.2, the three faults 8.8 and the power bench 6.8 in its two runs. At the two-thirds of its idle work that a loaded core does (the viomonitor architecture, section 9), that is about 92 idle core-minutes.
+Three planted faults are caught in the same run: the conveyor's compensation capacitor at a quarter of its area by conveyor_stability (23.7 deg at ff_hot with 4 pF), the matched slices' output units 3% short by sndr_nyquist (35.73 dB at tt), and D4 captured without inversion by the sequencer bench (22,800 failures). The run took 23 min 39 s of wall time on 8 cores with all 8 loaded, and its 101 bench runs 132.2 core-minutes of loaded wall time, with each fault's simulations counted once. The 40 model samples with the three nominal runs take 30.3 of them, the three static runs 20.8, step 10.7, wake 9.7, the three faults 9.0, sh_tracking 9.0, input_path 8.5, stage_swing 8.3 and the power bench 7.2 in its two runs. At the two-thirds of its idle work that a loaded core does (the viomonitor architecture, section 9), that is about 88 idle core-minutes. The same figures came from an earlier run of the same netlists at commit 0d7139e, which failed only because two rows on the pending list were met.
 
 The stretch row is printed and gates nothing. The model takes its block parameters from simulations at the same corner. Its sampling noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
