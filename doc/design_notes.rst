@@ -1325,6 +1325,15 @@ Each stands in signoff/pending. doubling_gain, conveyor_stability,
 bias_copies, bias_settling, comparator_resolution, stage_kick, powerdown and
 wake were met at every crossing.
 
+``make crossings`` ran again at commit fdea360, with the netlists of the CI
+run at commit 9c9fd81 (the vcp line of section 2.21 and the bias_loop bench
+added), in 19 minutes on eight cores. stage_swing read 204.7 mV at ff_cold,
+199.6 mV at ss_cold_high_supply and 158.3 mV at sf, slice_saturation 9
+devices at ff_hot_low_supply and ss_hot and 7 at fs, sh_tracking 0.1228% at
+ss_hot, and sh_stress missed at every crossing. Every other row, bias_loop
+included, was met at every crossing. The README, section 7.1, gives the
+table.
+
 The reworked bias adds one local loop. The vcr line is a replica of the
 reference cascode with its source on vbp, so vbp sets the reference diode's
 drain, whose Vgs sets the sinks that pull vbp. Section 2.18 gives the row

@@ -237,7 +237,7 @@ pytest covers the code reader, the static and wake measurements, the DNL, INL an
 
 ### 7.1 Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that CI does not judge, and the benches that hold the sequencer with VDDA and VDDD at opposite ends. The crossings are defined in signoff/crossings/viomonitor_crossings.toml. The table below gives the worst figure of each row over the crossings, from one `make crossings` at commit fcfb551 (schematic), before the S/H's bootstrap was reworked.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that CI does not judge, and the benches that hold the sequencer with VDDA and VDDD at opposite ends. The crossings are defined in signoff/crossings/viomonitor_crossings.toml. The table below gives the worst figure of each row over the crossings, from one `make crossings` at commit fdea360 (schematic), which has the netlists of the CI run at commit 9c9fd81. It took 19 minutes on 8 cores.
 
 | Crossing             | Process | VDDA   | VDDD   | Temperature | Passives |
 |----------------------|---------|--------|--------|-------------|----------|
@@ -255,17 +255,21 @@ The results are listed below. Every row not listed here was met at every crossin
 
 | Row                  | Limit      | Worst figure and crossing          | Other misses                                      |
 |----------------------|------------|------------------------------------|---------------------------------------------------|
-| stage_swing          | <= 135 mV  | 204.8 mV at ff_cold                | 199.7 mV at ss_cold_high_supply, 158.6 at sf      |
-| slice_saturation     | 0          | 9 devices at ff_hot_low_supply     | 9 at ss_hot                                       |
-| sh_tracking          | <= 0.1 %   | 0.1227% at ss_hot                  | none                                              |
+| stage_swing          | <= 135 mV  | 204.7 mV at ff_cold                | 199.6 mV at ss_cold_high_supply, 158.3 at sf      |
+| slice_saturation     | 0          | 9 devices at ff_hot_low_supply     | 9 at ss_hot, 7 at fs                              |
+| sh_tracking          | <= 0.1 %   | 0.1228% at ss_hot                  | none                                              |
 | sh_stress            | <= 1.98 V  | 2.90 V at ss_cold_high_supply      | every crossing, 2.45 to 2.81 V                    |
 | doubling_gain        | 1.994 to 2.006 | met, 1.9971 at ss_hot          |                                                   |
-| conveyor_stability   | >= 45 deg  | met, 60.4 deg at ff_hot_low_supply |                                                   |
-| bias_copies          | <= 0.3 %   | met, 0.070% at ff_hot_low_supply   |                                                   |
+| conveyor_stability   | >= 45 deg  | met, 60.5 deg at ff_hot_low_supply |                                                   |
+| bias_loop_peaking    | <= 0.3 dB  | met, 0 dB at every crossing        |                                                   |
+| bias_copies          | <= 0.3 %   | met, 0.063% at sf                  |                                                   |
+| bias_settling        | <= 0.05 %  | met, 0.027% at ff_hot_low_supply   |                                                   |
+| stage_kick           | <= 56 uV   | met, 6.7 uV at ss_hot              |                                                   |
+| comparator_resolution | 0 wrong   | met, 0 at every crossing, both supplies |                                              |
 | powerdown_current    | <= 3 uA    | met, 0.28 uA at ff_cold            |                                                   |
 | wake_time            | <= 10 us   | met, 8.41 us at both supply crossings |                                                |
 
-The residue swing grows at high supply and low temperature, where the catches of the swing limiter sit further from the dump, and each miss stands in signoff/pending until it is mended.
+The residue swing grows at high supply and low temperature, where the catches of the swing limiter sit further from the dump. The vcp level that meets the CI corners leaves the array units and the stage cascodes short at the hot and fast-PMOS crossings (design notes, sections 2.21 and 2.22). Each miss stands in signoff/pending until it is mended.
 
 ## 8 Files
 
