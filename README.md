@@ -233,7 +233,7 @@ The sequencer bench writes, from the model with exact slices, the decisions D1 t
 
 The flow bench takes rtl/sequencer.sv through the stock OpenROAD flow on sky130hd with the settings in flow/sequencer.mk, repairing at the slow and fast libraries together (ss at 1.60 V and ff at 1.95 V, both -40 C) with 0.1 ns of hold margin. OpenSTA then times the routed netlist with its extracted parasitics at ss 1.60 V and ff 1.95 V, each at -40 C and 100 C, and the worse temperature gives each corner's figure. The constraints in flow/sequencer.sdc set the 16 MHz clock with 0.25 ns of uncertainty, a fifth of the period outside the block on the decisions and the outputs, PD as asynchronous, and the 5% derate early and late. The route violations are the detailed router's last count and the antenna check's net and pin violations, and a report without one of them fails the bench.
 
-pytest covers the code reader, the static and wake measurements, the DNL, INL and SNDR measurements, the pipeline model and its parameter file, the readers of the characterisation decks and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail. DNL and INL are taken against the endpoint fit, and SNDR from a coherent record without a window, with DC and the signal bin left out of the noise.
+pytest covers the code reader, the static, wake and step measurements, the DNL, INL and SNDR measurements, the input path's harmonics, the pipeline model and its parameter file, the sequencer bench's model vectors and figures, the readers of the flow's timing and route reports, the readers of the characterisation decks and the cell-netlist converter with synthetic inputs of known answers. A swapped bit order, a truncated record, a garbled value and a wrong wake-up code must fail. DNL and INL are taken against the endpoint fit, and SNDR from a coherent record without a window, with DC and the signal bin left out of the noise.
 
 ### 7.1 Crossings
 
