@@ -100,9 +100,12 @@ crossings: $(BUILD)/python.stamp $(BUILD)/sequencer.vvp
 # ---------------------------------------------------------------------------
 # Mismatch samples at the slow and fast corners
 # ---------------------------------------------------------------------------
-# The model bench's 40 samples at ss_cold and ff_hot, each with its own
-# transients and small-signal runs, so the dynamic terms carry the sample's
-# draw. Not part of CI: a sample takes about 2 minutes of one core.
+# The model bench's 40 samples at ss_cold and ff_hot, each with transient and
+# small-signal runs. The transient part runs on its own copy of the bias,
+# sender and receiver cells, which draws its own mismatch, so its dynamic
+# terms do not carry the draw of the sample's operating part, and the DNL
+# that this target gives is not the circuit's. Not part of CI: a sample
+# takes about 2 minutes of one core.
 MISMATCH_CORES ?= 8
 
 mismatch-corners: $(BUILD)/python.stamp

@@ -1477,37 +1477,28 @@ simulate all seven slices, take a quarter of it.
 2.20 Mismatch samples at the slow and fast corners
 --------------------------------------------------
 
-``make mismatch-corners`` ran the model bench's 40 samples at ss_cold and
-ff_hot, each with its own transients and small-signal runs, at commit
-0c5d05f (schematic for the characterisation, model for the figures, two
-runs at a time, about 2.5 minutes a sample). The table gives what the
-samples read. The nominal runs at both corners met every row.
+The DNL rows bind at every corner, while the locked rows judge the 40
+mismatch samples at tt. ``make mismatch-corners`` runs the model bench's 40
+samples at ss_cold and ff_hot with transient and small-signal runs, but its
+transient part runs on its own copy of the bias, sender and receiver cells,
+which draws its own mismatch, and the sender's held gate is driven with the
+levels found on the operating part's copy (the comment above
+``transient_part`` in ``viomonitor/characterise.py``). The sender's decision
+error therefore carries the difference between two draws of the same slice,
+and the model applies it as a comparator offset that the circuit does not
+have, because each comparator reads its own residue node. That target's DNL,
+missing-code and SNDR figures do not describe the circuit, and none is given
+here.
 
-==========================================  ================  ================
-Figure over 40 samples                      ss_cold           ff_hot
-==========================================  ================  ================
-largest DNL                                 2.87 LSB          0.99 LSB
-most negative DNL                           -1 LSB            -1 LSB
-samples outside 0.75 LSB                    16                12
-samples with missing codes                  8 (up to 2)       3 (1 each)
-median of the largest DNL                   0.47 LSB          0.24 LSB
-smallest SNDR                               38.93 dB          41.12 dB
-samples under 40 dB, under 41 dB            1, 4              0, 0
-slice 2 and 3 ratio sigma                   0.182%, 0.177%    0.129%, 0.125%
-source unit sigma                           0.198%            0.114%
-==========================================  ================  ================
+The sigmas that the same run (commit 0c5d05f, schematic) read from the
+operating part stand: the source unit's sigma is 0.198% at ss_cold and
+0.114% at ff_hot, and the mirror ratios' of slices 2 and 3 0.182% and
+0.177% at ss_cold and 0.129% and 0.125% at ff_hot. The source unit and
+mirror-ratio rows judge them at tt.
 
-At tt the same draws give 0.148%, 0.144% and 0.125% and a largest DNL of
-0.446 LSB over 40 samples (CI run at commit 278892b). The section 6 budget
-of the architecture was made with tt sigmas, and at ss_cold every current
-source runs at a smaller overdrive, so a given Vt mismatch moves its current
-further (the current's sigma is gm/I times that of Vt). The PMOS array units
-lose the most, and the source unit's sigma doubles against its 0.1% budget.
-Meeting the DNL rows over mismatch at ss_cold needs about twice the array's
-and the matched mirrors' area at the same unit current, which slows the
-wake-up (the vbp line) and the matched S/H's settling at ff_hot. The locked
-rows judge the 40 samples at tt, where they are met, and the corner results
-stand in signoff/pending as ``mismatch_corners``.
+Fix: none yet. The DNL over the samples at ss_cold and ff_hot stands in
+signoff/pending as ``mismatch_corners`` until each sample's transient runs on
+the same draw as its operating part.
 
 2.21 Cascode gate line at the corners
 ------------------------------------

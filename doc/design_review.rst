@@ -19,9 +19,10 @@ work, after the first cut had been run with the kit's mismatch on, and the
 reader checked three of them with short operating-point runs. R25 and R26
 were found by running benches at more corners than their rows named, and R27
 to R35 by reading the landed converter's figures and logs. R36 to R39 were
-found by the step bench, the mismatch samples at the corners, the S/H
-reworks and the crossings, and R36 corrects a case that had been listed as
-holding. No requirement was
+found by the step bench, a reading of the characterisation behind the
+mismatch samples at the corners, the S/H reworks and the crossings, and R36
+corrects a case that had been listed as holding. R40 was found by reading the
+sequencer's reset and checked in a scratch Icarus run. No requirement was
 eased for any fix.
 
 2 Findings
@@ -287,11 +288,11 @@ whether that run exists in the project today.
    * - R31
      - The 40 mismatch samples carry static terms only and run at tt.
      - medium
-     - make mismatch-corners runs them at ss_cold and ff_hot with each
-       sample's own transients.
+     - The samples at ss_cold and ff_hot, each with its transient on the
+       same draw as its operating part (R37).
      - make mismatch-corners, outside CI
-     - run at commit 0c5d05f, 16 of 40 samples outside 0.75 LSB at ss_cold
-       and 12 at ff_hot, listed (R37)
+     - not yet measured with each sample's transient on the same draw as its
+       operating part, listed as mismatch_corners
    * - R32
      - The bench's 10 MOhm IREF source adds 0.7 to 1.2% to the reference.
      - high
@@ -331,15 +332,18 @@ whether that run exists in the project today.
      - step bench (20 uA to mid-scale)
      - listed as overrange
    * - R37
-     - The budget of section 6 was made with tt sigmas. At ss_cold the PMOS
-       units and the matched mirrors run at a smaller overdrive, the source
-       unit's sigma reaches 0.198% and the mirror ratios' 0.18%, and 16 of
-       40 samples leave the DNL limit, 8 with missing codes.
+     - The DNL rows bind at every corner, but make mismatch-corners runs
+       each sample's transient part on its own copy of the bias, sender and
+       receiver cells, which draws its own mismatch. The model takes the
+       difference between the two draws as a comparator offset that the
+       circuit does not have, so that run's DNL at ss_cold and ff_hot does
+       not describe the circuit (design notes, section 2.20).
      - high
-     - None yet. About twice the array's and the matched mirrors' area is
-       needed, against the wake-up and the matched S/H's settling.
+     - None yet. Each sample's transient must run on the same draw as its
+       operating part.
      - make mismatch-corners
-     - listed as mismatch_corners
+     - not yet measured with each sample's transient on the same draw as its
+       operating part, listed as mismatch_corners
    * - R38
      - At ff_hot VDDA is 1.98 V, so every rail-to-rail node of the S/H that
        an edge takes a few mV past a rail exceeds the 1.98 V rating of
@@ -348,7 +352,9 @@ whether that run exists in the project today.
      - None yet. Two reworks met the row at tt and ss_cold only, and the
        second broke sh_tracking and wake at ff_hot (design notes, sections
        2.16 and 2.23).
-     - sh_stress
+     - sh_stress, on the sh_tracking bench only; no bench holds the whole
+       converter's first tracks after a power-down, which stress the boosted
+       switches and dummies further
      - listed
    * - R39
      - The reworked bias's vcr replica closes a positive local loop through
@@ -360,6 +366,13 @@ whether that run exists in the project today.
      - the project row bias_loop_peaking at every corner and crossing
      - built, 0 dB everywhere, loop gain -48.6 to -51.1 dB in a scratch
        break
+   * - R40
+     - PD low from power-up leaves the sequencer's registers arbitrary, so
+       VALID can flag a code before the bias settles.
+     - medium
+     - PD held high while the supplies rise (README, sections 3 and 4.2).
+     - reset test
+     - documented
 
 
 3 Cases that held

@@ -587,7 +587,8 @@ def slice_kind(k: int) -> str:
 def characterise(settings: dict[str, str]) -> dict:
     folder = Path(settings["SIGNOFF_DIR"])
     nominal = not settings["SIGNOFF_SEED"]
-    # make mismatch-corners gives every sample its own transients as well
+    # make mismatch-corners runs the transients for every sample as well, on
+    # the transient part's own copy of the cells, which draws its own mismatch
     dynamic = nominal or settings.get("SAMPLE_DYNAMICS") == "1"
     seconds = {"operating": run_deck("operating", operating_deck(settings), folder)}
     operating = read_table(folder / "operating.txt", operating_vectors())

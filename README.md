@@ -57,7 +57,7 @@ The table below holds one row for each locked row of the specification. Each fig
 | hold_slack_fast    | ≥ 0 ns            | fast Liberty, 5% derate        | flow          | logic, routed netlist              | 0.096 ns, met                                             |
 | route_violations   | 0                 | one run                        | flow          | logic, routed netlist              | 0 (routing DRC, antenna nets and pins), met               |
 
-The model takes the conveyor's lag as a function of photocurrent and its full scale from the IREF pin current of its own characterisation. Its nominal runs give a DNL within 0.16 and -0.21 LSB at every corner with no missing code. The 40 samples carry the operating points of their draws, and the dynamic terms (charge injection, decision error, settling) enter the nominal runs only. Outside CI, `make mismatch-corners` ran the 40 samples at ss_cold and ff_hot with their own transients at commit 0c5d05f: 16 and 12 samples left the 0.75 LSB limit there, with missing codes in 8 and 3, because the budget was made with tt sigmas (design notes, section 2.20). That result stands in signoff/pending.
+The model takes the conveyor's lag as a function of photocurrent and its full scale from the IREF pin current of its own characterisation. Its nominal runs give a DNL within 0.16 and -0.21 LSB at every corner with no missing code. The 40 samples carry the operating points of their draws, and the dynamic terms (charge injection, decision error, settling) enter the nominal runs only. The DNL rows bind at every corner, but the DNL of the 40 samples at ss_cold and ff_hot is not yet measured with each sample's transient on the same draw as its operating part: `make mismatch-corners` runs the transient part on its own copy of the bias, sender and receiver cells, which draws its own mismatch (design notes, section 2.20). That row stands in signoff/pending as mismatch_corners.
 
 The project adds its own rows for the blocks, listed below from the same run. Each unmet one stands in signoff/pending.
 
@@ -71,7 +71,7 @@ The project adds its own rows for the blocks, listed below from the same run. Ea
 | bias_copies                      | ≤ 0.3 %   | every corner          | bias_settling | schematic | 0.245% at ff_hot, 0.141 at ss_cold, 0.037 at tt, met        |
 | bias_settling                    | ≤ 0.05 %  | every corner          | bias_settling | schematic | 0.014% at ss_cold, 0.0092 at ff_hot, 0.0026 at tt, met      |
 | sh_tracking                      | ≤ 0.1 %   | every corner          | sh_tracking   | schematic | 0.0966% at ff_hot, 0.049 at tt, 0.011 at ss_cold, met       |
-| sh_stress                        | ≤ 1.98 V  | every corner          | sh_tracking   | schematic | 2.81 V at ff_hot, 2.68 at tt, 2.65 at ss_cold, unmet        |
+| sh_stress                        | ≤ 1.98 V  | every corner          | sh_tracking   | schematic | 2.81 V at ff_hot, 2.68 at tt, 2.65 at ss_cold, on the sh_tracking bench, unmet; in the whole converter the first tracks after a power-down stress the boosted switches and dummies further, and that case fails by more |
 | comparator_resolution            | 0 wrong   | every corner          | comparator    | schematic | 0 wrong decisions of 12 at every corner, met                |
 | comparator_resolution_low_supply | 0 wrong   | every corner, 1.62 V  | comparator    | schematic | 0 wrong decisions of 12 at every corner, met                |
 | stage_swing                      | ≤ 135 mV  | every corner          | stage_swing   | schematic | 131.4 mV at tt, 127.0 at ff_hot, 52.1 at ss_cold, met       |
@@ -94,7 +94,7 @@ The macro has the pins listed below. VDDA and VDDD both range from 1.62 to 1.98 
 | IIN       | analog in | VDDA   | photodiode cathode, held at 0.5 V, 0 to 10 uA drawn out of it     |
 | IREF      | analog in | VDDA   | 10 uA reference current into the pin, sets full scale             |
 | CLK       | in        | VDDD   | 16 MHz master clock, 16 ticks of 62.5 ns per conversion           |
-| PD        | in        | VDDD   | power-down, active high, also resets the sequencer asynchronously |
+| PD        | in        | VDDD   | power-down, active high, also resets the sequencer asynchronously; PD must be held high while the supplies rise, because it is the sequencer's only reset |
 | CODE[6:0] | out       | VDDD   | output code, CODE[6] from slice 1                                 |
 | VALID     | out       | VDDD   | high for one CLK cycle when CODE is new                           |
 | VDDA      | supply    |        | analog supply                                                     |
@@ -124,7 +124,7 @@ CODE is presented at the edge that starts tick 5 of period p+3, 53 ticks (3.31 u
 
 ### 4.2 Wake-up
 
-PD high resets every register of the sequencer at once. Its falling edge passes two synchroniser flip-flops, the last of which drives pd_analog. The release edge is therefore the second rising CLK edge after PD falls. Wake-up then runs in the order below, with the sequencer's default parameters SETTLE_TICKS = 80 and BOOST_TICKS = 32, both set from bias_settling at ss_cold.
+PD high resets every register of the sequencer at once. PD must be held high while the supplies rise, because it is the sequencer's only reset. Its falling edge passes two synchroniser flip-flops, the last of which drives pd_analog. The release edge is therefore the second rising CLK edge after PD falls. Wake-up then runs in the order below, with the sequencer's default parameters SETTLE_TICKS = 80 and BOOST_TICKS = 32, both set from bias_settling at ss_cold.
 
 | Event                                                  | Ticks after release | Time after release |
 |--------------------------------------------------------|---------------------|--------------------|
@@ -192,7 +192,7 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 | `make convert`        | simulates the static bench at tt and prints level, time, input, ideal code, code and error |
 | `make test`           | pytest, sequencer-test and `signoff run` on each configuration in signoff/                 |
 | `make crossings`      | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (section 7.1) |
-| `make mismatch-corners` | runs the model bench's 40 samples at ss_cold and ff_hot with each sample's own transients, outside CI |
+| `make mismatch-corners` | runs the model bench's 40 samples at ss_cold and ff_hot with transients, outside CI; each sample's transient runs on its own copy of the cells, not on its operating part's draw (section 2) |
 | `make clean`          | removes build/                                                                             |
 
 `make test` runs every step even after a failed one, saves each signoff run's output in build/signoff-NAME.log and prints signoff/pending, if it exists, after the runs. Its last line counts its own steps as `N passed, N failed`. A whole signoff run simulates the whole converter at every corner and takes many minutes. One bench at one corner is run by `signoff sim signoff/viomonitor.toml BENCH --corner tt`.
@@ -258,7 +258,7 @@ The results are listed below. Every row not listed here was met at every crossin
 | stage_swing          | <= 135 mV  | 204.7 mV at ff_cold                | 199.6 mV at ss_cold_high_supply, 158.3 at sf      |
 | slice_saturation     | 0          | 9 devices at ff_hot_low_supply     | 9 at ss_hot, 7 at fs                              |
 | sh_tracking          | <= 0.1 %   | 0.1228% at ss_hot                  | none                                              |
-| sh_stress            | <= 1.98 V  | 2.90 V at ss_cold_high_supply      | every crossing, 2.45 to 2.81 V                    |
+| sh_stress            | <= 1.98 V  | 2.90 V at ss_cold_high_supply, on the sh_tracking bench (section 2) | every crossing, 2.45 to 2.81 V |
 | doubling_gain        | 1.994 to 2.006 | met, 1.9971 at ss_hot          |                                                   |
 | conveyor_stability   | >= 45 deg  | met, 60.5 deg at ff_hot_low_supply |                                                   |
 | bias_loop_peaking    | <= 0.3 dB  | met, 0 dB at every crossing        |                                                   |
