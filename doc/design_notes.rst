@@ -813,13 +813,13 @@ w=36.6 l=9.2. The overdrive is that of a unit at 10 uA (scratch operating
 point), and the time constant comes from the falling settling factor of the
 matched S/H over the six transfer ticks.
 
-========  ======  ==============  ===============  =============  =================  ==============================  ======================
-Unit      Area    Overdrive tt    Ratio sigma      Unit sigma     Worst DNL of 40    Matched S/H tau, ss / ff_hot    SNDR tt / ss / ff_hot
-========  ======  ==============  ===============  =============  =================  ==============================  ======================
-w=10 l=10 100 um2 0.29 V          0.168, 0.207%    0.106%         0.495, -0.359 LSB  45 / 40 ns                      40.04 / 40.21 / 40.20
-w=12 l=20 240 um2 0.37 V          0.083, 0.101%    0.106%         0.475, -0.265 LSB  85 ns at tt                     38.26 at tt
-w=8 l=14  112 um2 0.38 V          0.127, 0.115%    0.106%         0.480, -0.291 LSB  48 / 50 ns                      40.05 / 40.20 / 40.15
-========  ======  ==============  ===============  =============  =================  ==============================  ======================
+=========  =======  ============  =============  ==========  =================  ============================  ======================
+Unit       Area     Overdrive tt  Ratio sigma    Unit sigma  Worst DNL of 40    Matched S/H tau, ss / ff_hot  SNDR tt / ss / ff_hot
+=========  =======  ============  =============  ==========  =================  ============================  ======================
+w=10 l=10  100 um2  0.29 V        0.168, 0.207%  0.106%      0.495, -0.359 LSB  45 / 40 ns                    40.04 / 40.21 / 40.20
+w=12 l=20  240 um2  0.37 V        0.083, 0.101%  0.106%      0.475, -0.265 LSB  85 ns at tt                   38.26 at tt
+w=8 l=14   112 um2  0.38 V        0.127, 0.115%  0.106%      0.480, -0.291 LSB  48 / 50 ns                    40.05 / 40.20 / 40.15
+=========  =======  ============  =============  ==========  =================  ============================  ======================
 
 The runs are ``signoff sim model`` (schematic): w=10 l=10 at commit 6c3bed2
 for the 40 samples and ss_cold and at commit c6643bd for tt and ff_hot,
@@ -1266,7 +1266,7 @@ wrong decision at any corner or at 1.62 V, a swing of 52.5 to 131.9 mV, a
 kick of at most 20.6 uV and a doubling gain of 1.9976 to 1.9996 (schematic).
 
 2.16 S/H stress and the bootstrap level, attempt not kept
---------------------------------------------------------
+---------------------------------------------------------
 
 A rework of the S/H for sh_stress and for sh_tracking at ff_hot was simulated
 and not merged. It put the gate switch, the dummy, the drain switch and the
@@ -1501,7 +1501,7 @@ signoff/pending as ``mismatch_corners`` until each sample's transient runs on
 the same draw as its operating part.
 
 2.21 Cascode gate line at the corners
-------------------------------------
+-------------------------------------
 
 slice_saturation listed 49 devices at ss_cold, the A and R array units of
 slices 1 and 4 at 36.7 to 46 mV above Vdsat. A copy of the ss_cold run with
