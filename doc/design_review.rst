@@ -333,11 +333,9 @@ whether that run exists in the project today.
      - listed as overrange
    * - R37
      - The DNL rows bind at every corner, but make mismatch-corners runs
-       each sample's transient part on its own copy of the bias, sender and
-       receiver cells, which draws its own mismatch. The model takes the
-       difference between the two draws as a comparator offset that the
-       circuit does not have, so that run's DNL at ss_cold and ff_hot does
-       not describe the circuit (design notes, section 2.20).
+       each sample's transient on another draw of its cells, so its DNL at
+       ss_cold and ff_hot does not describe the circuit (design notes,
+       section 2.20).
      - high
      - None yet. Each sample's transient must run on the same draw as its
        operating part.
@@ -352,9 +350,7 @@ whether that run exists in the project today.
      - None yet. Two reworks met the row at tt and ss_cold only, and the
        second broke sh_tracking and wake at ff_hot (design notes, sections
        2.16 and 2.23).
-     - sh_stress, on the sh_tracking bench only; no bench holds the whole
-       converter's first tracks after a power-down, which stress the boosted
-       switches and dummies further
+     - sh_stress, on the sh_tracking bench only (README, section 2)
      - listed
    * - R39
      - The reworked bias's vcr replica closes a positive local loop through

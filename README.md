@@ -192,7 +192,7 @@ On a fresh machine two commands do all the set-up. `make convert` runs the whole
 | `make convert`        | simulates the static bench at tt and prints level, time, input, ideal code, code and error |
 | `make test`           | pytest, sequencer-test and `signoff run` on each configuration in signoff/                 |
 | `make crossings`      | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (section 7.1) |
-| `make mismatch-corners` | runs the model bench's 40 samples at ss_cold and ff_hot with transients, outside CI; each sample's transient runs on its own copy of the cells, not on its operating part's draw (section 2) |
+| `make mismatch-corners` | runs the model bench's 40 samples at ss_cold and ff_hot with transients, outside CI; its DNL is not the circuit's (section 2) |
 | `make clean`          | removes build/                                                                             |
 
 `make test` runs every step even after a failed one, saves each signoff run's output in build/signoff-NAME.log and prints signoff/pending, if it exists, after the runs. Its last line counts its own steps as `N passed, N failed`. A whole signoff run simulates the whole converter at every corner and takes many minutes. One bench at one corner is run by `signoff sim signoff/viomonitor.toml BENCH --corner tt`.
