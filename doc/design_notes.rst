@@ -1490,8 +1490,8 @@ have, because each comparator reads its own residue node. That target's DNL,
 missing-code and SNDR figures do not describe the circuit, and none is given
 here.
 
-The sigmas that the same run (commit 0c5d05f, schematic) read from the
-operating part stand: the source unit's sigma is 0.198% at ss_cold and
+The sigmas that ``make mismatch-corners`` at commit 0c5d05f read from the
+operating part (schematic) stand: the source unit's sigma is 0.198% at ss_cold and
 0.114% at ff_hot, and the mirror ratios' of slices 2 and 3 0.182% and
 0.177% at ss_cold and 0.129% and 0.125% at ff_hot. The source unit and
 mirror-ratio rows judge them at tt.
